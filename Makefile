@@ -1,0 +1,40 @@
+# niktailcal build and checks
+
+SHELL := /bin/bash
+PYTHON ?= python3
+VLNGGEN := $(shell dirname $$(dirname $$(command -v ngspice)))/share/ngspice/scripts/vlnggen
+LOGIC_SO := build/logic/sar_ctrl.so
+LOGIC_SRC := logic/sar_ctrl_cosim.sv logic/sar_ctrl.sv
+
+.PHONY: all logic sim test pytest signoff clean
+
+all: logic
+
+# vlnggen names its library after the first .v file; with .sv sources it writes ".so"
+$(LOGIC_SO): $(LOGIC_SRC)
+	rm -rf build/logic && mkdir -p build/logic
+	cd build/logic && ngspice -b $(VLNGGEN) -- --top-module sar_ctrl_cosim -Wall \
+	    $(addprefix $(CURDIR)/,$(LOGIC_SRC)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	test -f build/logic/.so || (cat build/logic/vlnggen.log; exit 1)
+	mv build/logic/.so $@
+
+logic: $(LOGIC_SO)
+
+# the whole circuit calibrating at tt: code, calibration time and lane IIP3
+sim: logic
+	signoff sim signoff/niktailcal.toml powerup --corner tt & \
+	signoff sim signoff/niktailcal.toml iip3 --corner tt; s1=$$?; wait $$!; s2=$$?; exit $$((s1 | s2))
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff: logic
+	status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+test: pytest signoff
+
+clean:
+	rm -rf build spec

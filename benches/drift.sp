@@ -1,0 +1,111 @@
+niktailcal overdrive drift: calibrate at 27 C, then hold that code at 85 C
+.include ip/niktailcal.sp
+.include benches/lib/env.sp
+.include benches/lib/lane_ctle.sp
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* KLU, and the XSPICE bridges' default trtol of 1 raised back to 7 (same figures, a quarter of the CPU time)
+.options klu xtrtol=7
+.csparam vsupply={vdd}
+
+* calibration at 27 C, whole circuit
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Vlane vddl 0 {vdd}
+Xenv vcm vcalp vcaln clk bench_env
+Xdut vdd 0 clk vcalp vcaln itail0 itail1 itail2 itail3 done
++ code0 code1 code2 code3 code4 code5 half niktailcal
+Xlane0 vddl 0 vcm vcm vcm itail0 out0p out0n lane_ctle
+Xlane1 vddl 0 vcm vcm vcm itail1 out1p out1n lane_ctle
+Xlane2 vddl 0 vcm vcm vcm itail2 out2p out2n lane_ctle
+Xlane3 vddl 0 vcm vcm vcm itail3 out3p out3n lane_ctle
+
+* A second core, unpowered during the calibration, takes the code for the two operating
+* points. Its lane sees 100 mV at the gates, and the branch ratio gives the overdrive.
+Vdd_hold vdd_hold 0 0
+Vbit0 bit0 0 0
+Vbit1 bit1 0 0
+Vbit2 bit2 0 0
+Vbit3 bit3 0 0
+Vbit4 bit4 0 0
+Vbit5 bit5 0 0
+Vbith bith 0 0
+Bd0 s0 0 v={v(bit0) * v(vdd_hold)}
+Bd1 s1 0 v={v(bit1) * v(vdd_hold)}
+Bd2 s2 0 v={v(bit2) * v(vdd_hold)}
+Bd3 s3 0 v={v(bit3) * v(vdd_hold)}
+Bd4 s4 0 v={v(bit4) * v(vdd_hold)}
+Bd5 s5 0 v={v(bit5) * v(vdd_hold)}
+Bdh sh 0 v={v(bith) * v(vdd_hold)}
+Rd0 s0 h0 1k
+Rd1 s1 h1 1k
+Rd2 s2 h2 1k
+Rd3 s3 h3 1k
+Rd4 s4 h4 1k
+Rd5 s5 h5 1k
+Rdh sh hh 1k
+Xhold vdd_hold 0 0 vcalp vcaln hold0 hold1 hold2 hold3
++ h0 h1 h2 h3 h4 h5 hh 0 0 hclk_l hready_l hcmp_l
++ hcode0 hcode1 hcode2 hcode3 hcode4 hcode5 hhalf niktailcal_core
+Vdiffp dsrcp vcm 0.1
+Vdiffn dsrcn vcm -0.1
+Xhlane vdd_hold 0 vcm dsrcp dsrcn hold0 hout0p hout0n lane_ctle
+Xhlane1 vdd_hold 0 vcm vcm vcm hold1 hout1p hout1n lane_ctle
+Xhlane2 vdd_hold 0 vcm vcm vcm hold2 hout2p hout2n lane_ctle
+Xhlane3 vdd_hold 0 vcm vcm vcm hold3 hout3p hout3n lane_ctle
+
+.control
+set num_threads=1
+save v(vdd_hold) v(hout0p) v(hout0n) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
+tran 1n 6u 0 5n
+meas tran tdone when v(done)=0.9 rise=1
+let vh = 0.5 * vsupply
+let b0 = v(code0)[length(v(code0)) - 1] gt vh
+let b1 = v(code1)[length(v(code1)) - 1] gt vh
+let b2 = v(code2)[length(v(code2)) - 1] gt vh
+let b3 = v(code3)[length(v(code3)) - 1] gt vh
+let b4 = v(code4)[length(v(code4)) - 1] gt vh
+let b5 = v(code5)[length(v(code5)) - 1] gt vh
+let bh = v(half)[length(v(half)) - 1] gt vh
+let code = b0 + 2*b1 + 4*b2 + 8*b3 + 16*b4 + 32*b5 + 0.5*bh
+echo "code = $&code"
+alter Vbit0 dc = $&b0
+alter Vbit1 dc = $&b1
+alter Vbit2 dc = $&b2
+alter Vbit3 dc = $&b3
+alter Vbit4 dc = $&b4
+alter Vbit5 dc = $&b5
+alter Vbith dc = $&bh
+alter Vdd_hold dc = $&vsupply
+option temp = 27
+op
+let drop_p = v(vdd_hold) - v(hout0p)
+let drop_n = v(vdd_hold) - v(hout0n)
+let ratio = drop_n / drop_p
+if drop_p gt drop_n
+  let ratio = drop_p / drop_n
+end
+let x = (ratio - 1) / (ratio + 1)
+let vov_27 = 0.1 / sqrt(2 * (1 - sqrt(1 - x * x)))
+echo "27 C: branch ratio $&ratio, overdrive $&vov_27 V"
+set overdrive_27 = "$&vov_27"
+
+option temp = 85
+op
+let drop_p = v(vdd_hold) - v(hout0p)
+let drop_n = v(vdd_hold) - v(hout0n)
+let ratio = drop_n / drop_p
+if drop_p gt drop_n
+  let ratio = drop_p / drop_n
+end
+let x = (ratio - 1) / (ratio + 1)
+let vov_85 = 0.1 / sqrt(2 * (1 - sqrt(1 - x * x)))
+echo "85 C: branch ratio $&ratio, overdrive $&vov_85 V"
+set overdrive_85 = "$&vov_85"
+let drift = 100 * abs($overdrive_85 - $overdrive_27) / $overdrive_27
+if tran1.tdone lt 5.5u
+  echo "vov_drift_pct = $&drift"
+else
+  echo "calibration did not finish"
+end
+.endc
+.end

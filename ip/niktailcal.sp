@@ -1,0 +1,65 @@
+* niktailcal top level: analog core with its kit-cell drivers, and the search logic
+
+.subckt niktailcal_core vdd vss clk vcalp vcaln itail0 itail1 itail2 itail3
++ d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l clk_l ready_l cmp_l
++ code0 code1 code2 code3 code4 code5 half
+
+* reference, DAC, mirror
+Xref vdd vss vbp vbpc vbnc ready bias_ref
+Xdac vdd vss vbp vbpc code0 code1 code2 code3 code4 code5 half iout trim_dac
+Xmirror vdd vss iout vbnc itail0 itail1 itail2 itail3 itail_rep dist_mirror
+
+* replica and comparator
+Xreplica vdd vss vcalp vcaln swap itail_rep inp inn replica
+Xcmp vdd vss cmp_clk inp inn outp outn strongarm
+
+* estimated wire loads of the bias and sense routes
+Cw_vbp vbp vss 50f
+Cw_vbpc vbpc vss 50f
+Cw_vbnc vbnc vss 50f
+Cw_iout iout vss 30f
+Cw_rep itail_rep vss 30f
+Cw_inp inp vss 20f
+Cw_inn inn vss 20f
+
+* clock buffer, and the comparator clock gated in the low half of the period
+Xclkbuf clk vss vss vdd vdd clk_l sky130_fd_sc_hd__clkbuf_2
+Xclkinv clk_l vss vss vdd vdd clk_n sky130_fd_sc_hd__clkinv_1
+Xicg clk_n cmpen_l vss vss vdd vdd cmp_clk sky130_fd_sc_hd__dlclkp_1
+
+* code and swap drivers
+Xbuf_d0 d0_l vss vss vdd vdd code0 sky130_fd_sc_hd__buf_2
+Xbuf_d1 d1_l vss vss vdd vdd code1 sky130_fd_sc_hd__buf_2
+Xbuf_d2 d2_l vss vss vdd vdd code2 sky130_fd_sc_hd__buf_2
+Xbuf_d3 d3_l vss vss vdd vdd code3 sky130_fd_sc_hd__buf_2
+Xbuf_d4 d4_l vss vss vdd vdd code4 sky130_fd_sc_hd__buf_2
+Xbuf_d5 d5_l vss vss vdd vdd code5 sky130_fd_sc_hd__buf_2
+Xbuf_dh dh_l vss vss vdd vdd half sky130_fd_sc_hd__buf_2
+Xbuf_swap swap_l vss vss vdd vdd swap sky130_fd_sc_hd__buf_2
+
+* comparator and ready to the logic; outn gets the same load as outp
+Xbuf_cmp outp vss vss vdd vdd cmp_l sky130_fd_sc_hd__buf_1
+Xbuf_cmpn outn vss vss vdd vdd cmpn_unused sky130_fd_sc_hd__buf_1
+Xbuf_ready ready vss vss vdd vdd ready_l sky130_fd_sc_hd__buf_1
+.ends niktailcal_core
+
+
+.subckt niktailcal vdd vss clk vcalp vcaln itail0 itail1 itail2 itail3
++ done code0 code1 code2 code3 code4 code5 half
+
+Xcore vdd vss clk vcalp vcaln itail0 itail1 itail2 itail3
++ d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l clk_l ready_l cmp_l
++ code0 code1 code2 code3 code4 code5 half niktailcal_core
+
+* search logic, Verilated; d_cosim takes each vector MSB first
+.model sar_ctrl_model d_cosim simulation="$ROOT/build/logic/sar_ctrl.so"
+.model to_logic adc_bridge in_low=0.8 in_high=0.8
+.model from_logic dac_bridge out_low=0 out_high={vdd}
+
+Ain [cmp_l ready_l clk_l] [cmp_d ready_d clk_d] to_logic
+Asar [cmp_d ready_d clk_d] [done_d cmpen_d swap_d dh_d d5_d d4_d d3_d d2_d d1_d d0_d] sar_ctrl_model
+Aout [done_d cmpen_d swap_d dh_d d5_d d4_d d3_d d2_d d1_d d0_d]
++ [done_l cmpen_l swap_l dh_l d5_l d4_l d3_l d2_l d1_l d0_l] from_logic
+
+Xbuf_done done_l vss vss vdd vdd done sky130_fd_sc_hd__buf_2
+.ends niktailcal

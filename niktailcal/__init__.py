@@ -1,0 +1,1 @@
+"""niktailcal measurement and model code."""

@@ -5,7 +5,8 @@ niktailcal overdrive drift: calibrate at 27 C, then hold that code at 85 C
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * KLU, and the XSPICE bridges' default trtol of 1 raised back to 7 (same figures, a quarter of the CPU time)
-.options klu xtrtol=7
+* Gear integration, because trapezoidal steps ring on the settled bias currents.
+.options klu xtrtol=7 method=gear
 .csparam vsupply={vdd}
 
 * calibration at 27 C, whole circuit
@@ -19,9 +20,12 @@ Xlane1 vddl 0 vcm vcm vcm itail1 out1p out1n lane_ctle
 Xlane2 vddl 0 vcm vcm vcm itail2 out2p out2n lane_ctle
 Xlane3 vddl 0 vcm vcm vcm itail3 out3p out3n lane_ctle
 
-* A second core, unpowered during the calibration, takes the code for the two operating
-* points. Its lane sees 100 mV at the gates, and the branch ratio gives the overdrive.
+* A second core, unpowered during the calibration, takes the code and is powered up again
+* at each temperature. Its lane sees 100 mV at the gates, and the branch ratio gives the overdrive.
 Vdd_hold vdd_hold 0 0
+* its own calibration inputs: the unpowered core's switch junctions would load vcalp and vcaln
+Vhcalp hcalp 0 0
+Vhcaln hcaln 0 0
 Vbit0 bit0 0 0
 Vbit1 bit1 0 0
 Vbit2 bit2 0 0
@@ -43,7 +47,7 @@ Rd3 s3 h3 1k
 Rd4 s4 h4 1k
 Rd5 s5 h5 1k
 Rdh sh hh 1k
-Xhold vdd_hold 0 0 vcalp vcaln hold0 hold1 hold2 hold3
+Xhold vdd_hold 0 0 hcalp hcaln hold0 hold1 hold2 hold3
 + h0 h1 h2 h3 h4 h5 hh 0 0 hclk_l hready_l hcmp_l
 + hcode0 hcode1 hcode2 hcode3 hcode4 hcode5 hhalf niktailcal_core
 Vdiffp dsrcp vcm 0.1
@@ -59,13 +63,20 @@ save v(vdd_hold) v(hout0p) v(hout0n) v(done) v(code0) v(code1) v(code2) v(code3)
 tran 1n 6u 0 5n
 meas tran tdone when v(done)=0.9 rise=1
 let vh = 0.5 * vsupply
-let b0 = v(code0)[length(v(code0)) - 1] gt vh
-let b1 = v(code1)[length(v(code1)) - 1] gt vh
-let b2 = v(code2)[length(v(code2)) - 1] gt vh
-let b3 = v(code3)[length(v(code3)) - 1] gt vh
-let b4 = v(code4)[length(v(code4)) - 1] gt vh
-let b5 = v(code5)[length(v(code5)) - 1] gt vh
-let bh = v(half)[length(v(half)) - 1] gt vh
+meas tran vb0 find v(code0) at=5.9u
+let b0 = vb0 gt vh
+meas tran vb1 find v(code1) at=5.9u
+let b1 = vb1 gt vh
+meas tran vb2 find v(code2) at=5.9u
+let b2 = vb2 gt vh
+meas tran vb3 find v(code3) at=5.9u
+let b3 = vb3 gt vh
+meas tran vb4 find v(code4) at=5.9u
+let b4 = vb4 gt vh
+meas tran vb5 find v(code5) at=5.9u
+let b5 = vb5 gt vh
+meas tran vbh find v(half) at=5.9u
+let bh = vbh gt vh
 let code = b0 + 2*b1 + 4*b2 + 8*b3 + 16*b4 + 32*b5 + 0.5*bh
 echo "code = $&code"
 alter Vbit0 dc = $&b0
@@ -76,10 +87,14 @@ alter Vbit4 dc = $&b4
 alter Vbit5 dc = $&b5
 alter Vbith dc = $&bh
 alter Vdd_hold dc = $&vsupply
+alter Vhcalp dc = 1.35
+alter Vhcaln dc = 1.25
 option temp = 27
-op
-let drop_p = v(vdd_hold) - v(hout0p)
-let drop_n = v(vdd_hold) - v(hout0n)
+tran 2n 3u 0 10n
+let load_drop_p = v(vdd_hold) - v(hout0p)
+let load_drop_n = v(vdd_hold) - v(hout0n)
+meas tran drop_p avg load_drop_p from=2.8u to=3u
+meas tran drop_n avg load_drop_n from=2.8u to=3u
 let ratio = drop_n / drop_p
 if drop_p gt drop_n
   let ratio = drop_p / drop_n
@@ -90,9 +105,11 @@ echo "27 C: branch ratio $&ratio, overdrive $&vov_27 V"
 set overdrive_27 = "$&vov_27"
 
 option temp = 85
-op
-let drop_p = v(vdd_hold) - v(hout0p)
-let drop_n = v(vdd_hold) - v(hout0n)
+tran 2n 3u 0 10n
+let load_drop_p = v(vdd_hold) - v(hout0p)
+let load_drop_n = v(vdd_hold) - v(hout0n)
+meas tran drop_p avg load_drop_p from=2.8u to=3u
+meas tran drop_n avg load_drop_n from=2.8u to=3u
 let ratio = drop_n / drop_p
 if drop_p gt drop_n
   let ratio = drop_p / drop_n

@@ -5,7 +5,8 @@ niktailcal line regulation: calibrate, freeze the code, sweep the supply from 1.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * KLU, and the XSPICE bridges' default trtol of 1 raised back to 7 (same figures, a quarter of the CPU time)
-.options klu xtrtol=7
+* Gear integration, because trapezoidal steps ring on the settled bias currents.
+.options klu xtrtol=7 method=gear
 
 * calibrate at the corner's supply, then 1.62 V at 7 us and 1.98 V at 9 us
 Vdd vdd 0 pwl(0 0 1u {vdd} 6u {vdd} 6.5u 1.62 7.5u 1.62 8.5u 1.98 10u 1.98)

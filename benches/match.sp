@@ -6,7 +6,8 @@ niktailcal output matching: reference, DAC and mirror at a held code, lane loads
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * KLU, and the XSPICE bridges' default trtol of 1 raised back to 7 (same figures, a quarter of the CPU time)
-.options klu xtrtol=7
+* Gear integration, because trapezoidal steps ring on the settled bias currents.
+.options klu xtrtol=7 method=gear
 
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vlane vddl 0 {vdd}

@@ -5,7 +5,8 @@ niktailcal power-up: calibration time, supply current and held code
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * KLU, and the XSPICE bridges' default trtol of 1 raised back to 7 (same figures, a quarter of the CPU time)
-.options klu xtrtol=7
+* Gear integration, because trapezoidal steps ring on the settled bias currents.
+.options klu xtrtol=7 method=gear
 
 .param tramp=1u
 .param tstop={tramp + 6u}
@@ -42,7 +43,13 @@ let tcal = last_outside
 if tdone gt tcal
   let tcal = tdone
 end
+* On a slow ramp the search may finish above the supply-good level but below 1.62 V,
+* which counts as complete at 1.62 V.
 let cal_time = (tcal - tsupply) * 1e6
+if cal_time lt 0
+  echo "calibration complete $&cal_time us before vdd reached 1.62 V"
+  let cal_time = 0
+end
 echo "cal_time_us = $&cal_time"
 meas tran idd avg i(Vdd) from=$&tidd to=$&tstop
 let idd_ua = -idd * 1e6

@@ -4,7 +4,8 @@ niktailcal reference start-up from zero, with the DAC and mirror as its load
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * KLU, and the XSPICE bridges' default trtol of 1 raised back to 7 (same figures, a quarter of the CPU time)
-.options klu xtrtol=7
+* Gear integration, because trapezoidal steps ring on the settled bias currents.
+.options klu xtrtol=7 method=gear
 
 .param tramp=1u
 .param tstop={tramp + 20u}

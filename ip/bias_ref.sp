@@ -110,7 +110,8 @@ XMQP2 vncas_src2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=
 XMQC2 vncas vbpc vncas_src2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMQN vncas vncas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* vbnc for the distribution mirror: 7 units (4.1 uA at tt) into W = 0.7, L = 2
+* vbnc for the distribution mirror: 7 units (4.1 uA at tt) into W = 0.52, L = 2
+* The diode tracks the reference, not the held code, so it is sized for the mirror devices at ss_cold.
 XMVP0 vbnc_src0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMVC0 vbnc vbpc vbnc_src0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMVP1 vbnc_src1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -125,7 +126,7 @@ XMVP5 vbnc_src5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=1
 XMVC5 vbnc vbpc vbnc_src5 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMVP6 vbnc_src6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMVC6 vbnc vbpc vbnc_src6 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMVN vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMVN vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=2 ad=0.151 as=0.151 pd=1.62 ps=1.62
 
 * start-up
 * The leaker pulls start high while vn is low, and MSI and MSJ then pull both vbp

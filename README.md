@@ -1,0 +1,64 @@
+# niktailcal
+
+niktailcal is a self-calibrating tail-bias generator for the four CTLE input pairs of a PAM4 receive path, in SKY130 at transistor level. At power-up it trims a replica of the lane pair until the pair runs at 200 mV of overdrive, then mirrors that current to the four lane tails, so that lane IIP3 stays at or above +1 dBm over process, a 1.62 to 1.98 V supply and -40 to 125 C.
+
+The trim reads the pair's large-signal law directly. The bench holds the replica's gates 100 mV apart around the lanes' 1.30 V common mode, and a square-law pair at 200 mV of overdrive then splits its tail 2.877 to 1. Both replica drains hang from identical 23-unit res_high_po strings with a tap 8 units down, so the tap of the high-current side equals the drain of the low-current side exactly at a 23:8 split. A StrongARM comparator reads that pair of nodes and a 6-bit successive-approximation search sets the DAC code. The search runs twice, the second time with the gates and the comparator inputs swapped, and the rounded mean of the two codes is held in half-LSB steps, which cancels the pair's offset, the load mismatch and the comparator's offset to first order.
+
+## Block diagram
+
+```
+ vdd --+------------------+
+       | bias_ref         |--vbp, vbpc--> trim_dac --iout--> dist_mirror ==> itail0..3 (lanes, 5 units each)
+       | beta multiplier, |                  ^ code, half       |
+       | start-up, ready  |--vbnc------------------------------>+--> itail_rep (replica, 4 units)
+       +--------+---------+                  |                  |
+                | ready                      |                  v
+                v                            |   vcalp --x-- replica pair, 23-unit strings, taps at 8
+     clk --> sar_ctrl ---- code, half, swap -+   vcaln --x--      | tap/drain pairs, swapped by swap
+                ^  cmp                                            v
+                +------------------------------------------ strongarm <-- clk gated by cmp_en
+```
+
+| Cell | File | Function |
+|---|---|---|
+| bias_ref | ip/bias_ref.sp | cascoded beta multiplier (K = 8, res_high_po), start-up, cascode biases, supply-good and reference-good detectors, ready |
+| trim_dac | ip/trim_dac.sp | 6-bit binary cascoded PMOS steering DAC on a base of 6 units, plus a half-LSB cell |
+| replica | ip/replica.sp | replica pair (the lane's 4 x 2/1 nfet_01v8), swap gates, 23-unit load strings with taps at 8, sense mux |
+| strongarm | ip/strongarm.sp | StrongARM latch with NOR set-reset output latch |
+| dist_mirror | ip/dist_mirror.sp | cascoded NMOS mirror, 5 units to each lane and 4 to the replica (k = 5:4) |
+| niktailcal | ip/niktailcal.sp | top level: the blocks, the clock buffer, kit cells between the logic and the analog, the logic in d_cosim |
+| sar_ctrl | logic/sar_ctrl.sv | search logic, run in ngspice through d_cosim and Verilator |
+
+bias_ref.sp and trim_dac.sp are typed out by the scripts in ip/gen/ because their unit cells repeat; edit the scripts. The other cells are kept by hand.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| clk | input | 20 MHz |
+| vcalp, vcaln | input | VCM + 50 mV and VCM - 50 mV, VCM = 1.30 V |
+| itail0 to itail3 | output | lane tail currents, sunk from the lane pairs' common sources |
+| done | output | high once the code is held |
+| code0 to code5, half | output | the held code |
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+The project needs the `signoff` command of this machine, which runs the benches at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+
+```
+make sim     # whole circuit calibrating at tt: code, calibration time and lane IIP3
+make test    # IIP3 measurement tests, then signoff run on every configuration in signoff/
+```
+
+`make test` is what CI runs (.ci/run installs what it needs first). CI_TIME
+
+The IIP3 measurement (niktailcal/iip3.py) is product code: it reads the bench's two-tone record, takes a coherent single-bin DFT at the tones and the IM3 sidebands, and returns P_IIP3 = P_s + (P_out - P_IM,out) / 2 for the worse sideband, with P_s the power of one tone in the 100 ohm differential shunt.
+
+## Documents
+
+doc/design_review.rst holds the review of the plan and what covers each case. doc/design_notes.md keeps the design failures met on the way, with their causes and fixes.

@@ -6,7 +6,7 @@ VLNGGEN := $(shell dirname $$(dirname $$(command -v ngspice)))/share/ngspice/scr
 LOGIC_SO := build/logic/sar_ctrl.so
 LOGIC_SRC := logic/sar_ctrl_cosim.sv logic/sar_ctrl.sv
 
-.PHONY: all logic sim test pytest signoff clean
+.PHONY: all logic netlists sim test pytest signoff clean
 
 all: logic
 
@@ -20,10 +20,16 @@ $(LOGIC_SO): $(LOGIC_SRC)
 
 logic: $(LOGIC_SO)
 
+# bias_ref and trim_dac are typed out from their unit cells
+netlists:
+	$(PYTHON) ip/gen/bias_ref.py ip/bias_ref.sp
+	$(PYTHON) ip/gen/trim_dac.py ip/trim_dac.sp
+
 # the whole circuit calibrating at tt: code, calibration time and lane IIP3
 sim: logic
-	signoff sim signoff/niktailcal.toml powerup --corner tt & \
-	signoff sim signoff/niktailcal.toml iip3 --corner tt; s1=$$?; wait $$!; s2=$$?; exit $$((s1 | s2))
+	signoff sim signoff/niktailcal.toml powerup --corner tt --samples 0 --at tramp=1u & \
+	signoff sim signoff/niktailcal.toml iip3 --corner tt --samples 0 --out build/sim_iip3; \
+	    s1=$$?; wait $$!; s2=$$?; exit $$((s1 | s2))
 
 pytest:
 	$(PYTHON) -m pytest -q

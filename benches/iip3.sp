@@ -10,7 +10,7 @@ niktailcal lane IIP3 after power-up calibration
 * -10 dBm per tone in the 100 ohm differential shunt: 141 mV peak at each source
 .param tone=0.1414
 .param f1=10e6 f2=11e6
-.param trecord=5.5u
+.param tone_start=5u
 .csparam vsupply={vdd}
 
 Vdd vdd 0 pwl(0 0 1u {vdd})
@@ -19,11 +19,12 @@ Xenv vcm vcalp vcaln clk bench_env
 Xdut vdd 0 clk vcalp vcaln itail0 itail1 itail2 itail3 done
 + code0 code1 code2 code3 code4 code5 half niktailcal
 
-* two tones, antiphase on the two sides of every lane
-Vp1 tp vcm sin(0 {tone/2} {f1})
-Vp2 srcp tp sin(0 {tone/2} {f2})
-Vn1 tn vcm sin(0 {-tone/2} {f1})
-Vn2 srcn tn sin(0 {-tone/2} {f2})
+* two tones from 5 us, after calibration, antiphase on the two sides of every lane;
+* the record runs from 5.5 to 6.5 us
+Vp1 tp vcm sin(0 {tone/2} {f1} {tone_start})
+Vp2 srcp tp sin(0 {tone/2} {f2} {tone_start})
+Vn1 tn vcm sin(0 {-tone/2} {f1} {tone_start})
+Vn2 srcn tn sin(0 {-tone/2} {f2} {tone_start})
 
 Xlane0 vddl 0 vcm srcp srcn itail0 out0p out0n lane_ctle
 Xlane1 vddl 0 vcm srcp srcn itail1 out1p out1n lane_ctle

@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while designing the blocks and the benches, each with its cause and fix. Figures are from schematic simulations in ngspice unless a note says otherwise.
+Failures met while designing the blocks and the benches, each with its cause and fix. Every figure here is from a schematic simulation in ngspice. Figures in the block sections come from block-level decks run while sizing, which were not kept; figures in the whole-circuit section name the project bench that gave them.
 
 ## dist_mirror
 
@@ -9,6 +9,44 @@ Failures met while designing the blocks and the benches, each with its cause and
 **Cascode margin at ss_cold.** With the lane tail at 0.371 V the cascodes had only 43 to 47 mV of Vds - Vdsat, whatever their width. That margin is set by vbnc less the cascode threshold. The vbnc diode in bias_ref went from 0.5/2 to 0.7/2 (same 4 uA at tt), which lowers vbnc, and the cascodes went to 16/0.5, which keeps the mirror devices' drains near 0.2 V.
 
 **Down-step settling with long mirror devices.** With L of 1.25 um or more, the gate line settled in 110 to 150 ns after a step to the lowest code current, against the 150 ns that the search allows a bit. The mirror devices are 8/1 instead, which costs matching (sigma 0.79% per output instead of about 0.63%).
+
+## bias_ref
+
+**Model refused a long narrow PMOS.** A pfet of W = 0.42, L = 20 um stopped the ss model ("Pclm not positive"). The leakers use L of at most 12 um, two in series.
+
+**Core held at zero by the cascode bias.** A high vbpc kept the core at zero current even with vbp pulled low. The start-up branch now pulls vbpc down too.
+
+**Core hung at 0.8 uA at ss_cold.** The start-up device from vbp to the NMOS side clamped vbp to that node. It now pulls vbp to vss.
+
+**vbpc sink too strong.** The vbpc current sink was five times too large, leaving vbpc at 0.25 V and the mirror sources with 0.5 V of Vsd. The sink is now a tenth of the core NMOS width.
+
+**ready following vdd at low supply.** The detectors' pull-downs were dead below the PMOS threshold, so ready followed vdd from 0.7 to 1.2 V. nfet stacks gated by vdd are now the default pull-downs. Below about 0.56 V no kit transistor conducts enough and ready is undefined there.
+
+**ready glitch during start-up.** ready pulsed at 1.06 V at ff_hot while the reference started. supply-good's pull-up now comes from a copy of the reference, and a gate capacitance delays reference-good.
+
+**ready falling at 1.88 V at ss_cold.** An always-on stack outgrew the supply-good pull-up. That stack is now switched off once the supply is good.
+
+**supply-good latched during start-up bursts.** At ss_hot_lowv, supply-good latched high at 0.88 V while reference-good sat at 0.35 V. reference-good now compares a stack with a 3-unit cascoded copy.
+
+**Trip above 1.62 V.** supply-good tripped at 1.629 V at ss_cold with low resistors. The pull-up and the copy were resized, and it trips at 1.586 V there, the least margin of all corners.
+
+## trim_dac
+
+**Half cell too large.** A half cell of half width gave 0.645 LSB. Two unit sources in series give 0.54 to 0.55 LSB.
+
+**LSB ratio off.** A DAC unit with a scaled width gave I_lsb 13% off the intended ratio. Every DAC unit is now a copy of the reference's core unit, and the ratio is set by device count (I_lsb = I/14).
+
+**Base too large for the span.** The needed current over I_lsb spans 4.05 between ss_cold and ff_hot, so a base of 12 units left only half a code to spare. The base is 6 units. Because the cells steer, the full scale stays on: the DAC draws about 41 uA at tt against a budget of 22 uA, which the 300 uA supply row absorbs.
+
+## strongarm
+
+**Hysteresis from the output latch.** A NAND set-reset latch sat directly on the latch nodes; its load depended on the output state and gave more than 8 mV of hysteresis. Each latch node now drives its own inverter, which resets low every cycle, followed by a NOR latch.
+
+**Output glitch at small inputs.** Both latch nodes dipped below a mid-rail inverter threshold together, and outp glitched low for about 0.4 ns. The inverters' threshold is skewed low.
+
+**Offset.** The first cut (8/0.5 pair, 1/0.3 latch) had an offset sigma of 3.5 mV or more. The pair is 16/1 and the latch 4/0.5 (n) and 4/1 (p), for 1.41 mV over 20 seeds at tt.
+
+**Kickback above the supply.** The kick reached 700 mV at ff_hot and took the inputs 0.6 V above vdd, which would forward-bias the sense mux's pfet junctions. The tail and the reset pfets are weak on purpose; the comparator then needs a reset phase of about 40 ns, and it gets 125 ns.
 
 ## Benches
 

@@ -7,7 +7,8 @@ niktailcal lane IIP3 after power-up calibration
 * KLU, and the XSPICE bridges' default trtol of 1 raised back to 7 (same figures, a quarter of the CPU time)
 .options klu xtrtol=7
 
-* -10 dBm per tone in the 100 ohm differential shunt: 141 mV peak at each source
+* -10 dBm per tone in the 100 ohm differential shunt is 141 mV peak across it: 141 mV
+* on each side at the source, halved by the 50 ohm divider at each gate
 .param tone=0.1414
 .param f1=10e6 f2=11e6
 .param tone_start=5u
@@ -21,10 +22,10 @@ Xdut vdd 0 clk vcalp vcaln itail0 itail1 itail2 itail3 done
 
 * two tones from 5 us, after calibration, antiphase on the two sides of every lane;
 * the record runs from 5.5 to 6.5 us
-Vp1 tp vcm sin(0 {tone/2} {f1} {tone_start})
-Vp2 srcp tp sin(0 {tone/2} {f2} {tone_start})
-Vn1 tn vcm sin(0 {-tone/2} {f1} {tone_start})
-Vn2 srcn tn sin(0 {-tone/2} {f2} {tone_start})
+Vp1 tp vcm sin(0 {tone} {f1} {tone_start})
+Vp2 srcp tp sin(0 {tone} {f2} {tone_start})
+Vn1 tn vcm sin(0 {-tone} {f1} {tone_start})
+Vn2 srcn tn sin(0 {-tone} {f2} {tone_start})
 
 Xlane0 vddl 0 vcm srcp srcn itail0 out0p out0n lane_ctle
 Xlane1 vddl 0 vcm srcp srcn itail1 out1p out1n lane_ctle

@@ -20,10 +20,10 @@ Xdut vdd 0 0 vcalp vcaln itail0 itail1 itail2 itail3
 + d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l clk_l ready_l cmp_l
 + code0 code1 code2 code3 code4 code5 half niktailcal_core
 
-Vp1 tp vcm sin(0 {tone/2} {f1})
-Vp2 srcp tp sin(0 {tone/2} {f2})
-Vn1 tn vcm sin(0 {-tone/2} {f1})
-Vn2 srcn tn sin(0 {-tone/2} {f2})
+Vp1 tp vcm sin(0 {tone} {f1})
+Vp2 srcp tp sin(0 {tone} {f2})
+Vn1 tn vcm sin(0 {-tone} {f1})
+Vn2 srcn tn sin(0 {-tone} {f2})
 
 Xlane0 vddl 0 vcm srcp srcn itail0 out0p out0n lane_ctle
 Xlane1 vddl 0 vcm srcp srcn itail1 out1p out1n lane_ctle

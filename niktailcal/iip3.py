@@ -49,13 +49,21 @@ def window(time, columns, start, length):
     return uniform, [np.interp(uniform, time, column) for column in columns]
 
 
-def iip3_dbm(time, vin, vout, f1, f2):
-    """IIP3 in dBm of one lane from its differential input and output."""
+def iip3_dbm(time, vin, vout, f1, f2, level_dbm=None):
+    """IIP3 in dBm of one lane from its differential input and output.
+
+    With level_dbm given, each tone must arrive within 0.5 dB of that level, because the
+    intercept of a pair that fully steers depends on the test level.
+    """
     low_im = 2 * f1 - f2
     high_im = 2 * f2 - f1
     results = []
     for tone, sideband in ((f1, low_im), (f2, high_im)):
         source_dbm = dbm(tone_amplitude(time, vin, tone))
+        if level_dbm is not None and abs(source_dbm - level_dbm) > 0.5:
+            raise RecordError(
+                f"the tone at {tone:.4g} Hz arrives at {source_dbm:.2f} dBm, not {level_dbm:.2f} dBm"
+            )
         fundamental = tone_amplitude(time, vout, tone)
         intermod = tone_amplitude(time, vout, sideband)
         if fundamental <= 0.0 or intermod <= 0.0:
@@ -90,7 +98,7 @@ def read_record(path):
     return names, data
 
 
-def lane_iip3(path, f1, f2, start, length, lanes):
+def lane_iip3(path, f1, f2, start, length, lanes, level_dbm=None):
     names, data = read_record(path)
     time = data[:, 0]
     results = []
@@ -103,7 +111,7 @@ def lane_iip3(path, f1, f2, start, length, lanes):
                 raise RecordError(f"{path} has no single column {name}")
             columns.append(data[:, matches[0]])
         uniform, (vin, vout) = window(time, columns, start, length)
-        results.append(iip3_dbm(uniform, vin, vout, f1, f2))
+        results.append(iip3_dbm(uniform, vin, vout, f1, f2, level_dbm))
     return results
 
 
@@ -115,9 +123,12 @@ def main(argv=None):
     parser.add_argument("--start", type=float, required=True, help="record start, s")
     parser.add_argument("--length", type=float, default=1e-6, help="record length, s")
     parser.add_argument("--lanes", type=int, default=4)
+    parser.add_argument("--level-dbm", type=float, help="tone level the bench applies, dBm")
     args = parser.parse_args(argv)
     try:
-        results = lane_iip3(args.record, args.f1, args.f2, args.start, args.length, args.lanes)
+        results = lane_iip3(
+            args.record, args.f1, args.f2, args.start, args.length, args.lanes, args.level_dbm
+        )
     except RecordError as error:
         print(f"iip3: {error}", file=sys.stderr)
         return 1

@@ -74,6 +74,14 @@ def test_square_law_pair_small_signal_limit():
     assert iip3_dbm(TIME, vin, square_law_pair(vin), F1, F2) == pytest.approx(3.28, abs=0.02)
 
 
+def test_test_level_is_checked():
+    vin = two_tone(tone_amplitude_dbm(-10))
+    assert iip3_dbm(TIME, vin, square_law_pair(vin), F1, F2, level_dbm=-10) == pytest.approx(1.86, abs=0.02)
+    half = vin / 2
+    with pytest.raises(RecordError, match="not -10.00 dBm"):
+        iip3_dbm(TIME, half, square_law_pair(half), F1, F2, level_dbm=-10)
+
+
 def test_swapped_tones_give_same_result():
     vin = two_tone(tone_amplitude_dbm(-10))
     swapped = two_tone(tone_amplitude_dbm(-10), F2, F1)

@@ -62,7 +62,9 @@ Failures met while designing the blocks and the benches, each with its cause and
 
 ## Whole circuit
 
-**IIP3 margin at ff_hot with k = 1.** With the lanes at the replica's current the iip3 bench gave +1.40 dBm at tt, +1.64 dBm at ss_cold and +0.89 dBm at ff_hot. At -10 dBm per tone the pair fully steers, so a square-law pair at exactly 200 mV reads only +1.86 dBm, and the real device reads lower. We used the planned lever: each lane output of dist_mirror has five units against the replica's four (k = 5:4), which puts the lanes near 224 mV of overdrive. The same bench then gives +2.60, +2.93 and +1.96 dBm. The lane fixture's loads went from l = 17.4 to 14.5 um to keep the 0.15 V drop at the new current.
+**IIP3 margin with k = 1.** With the lanes at the replica's current the iip3 bench gave +1.40 dBm at tt and +0.89 dBm at ff_hot, on runs that later turned out to apply the tones 6 dB low (next note). At -10 dBm per tone the pair fully steers, so a square-law pair at exactly 200 mV reads only +1.86 dBm, and the real device reads lower. We used the planned lever: each lane output of dist_mirror has five units against the replica's four (k = 5:4), which puts the lanes near 224 mV of overdrive. The lane fixture's loads went from l = 17.4 to 14.5 um to keep the 0.15 V drop at the new current. At the right level, k = 1 gives +0.96 dBm at tt (tt run of the iip3 deck with the fifth units removed, in a scratch copy) and k = 5:4 gives +1.97 dBm.
+
+**Tones 6 dB low.** The two-tone decks put tone/2 on each side of the source, which the 50 ohm divider halves again, so each tone reached the shunt at -16 dBm instead of -10 dBm, and IIP3 read about 0.6 dB high. Each side now carries the full 141 mV, and the measurement takes the bench's level (--level-dbm) and fails when a tone arrives more than 0.5 dB away from it.
 
 **Mirror devices near triode at ss_cold.** The margins bench (`signoff sim signoff/niktailcal.toml margins --schematic`) showed the mirror devices of dist_mirror at only 12 mV of Vds - Vdsat at ss_cold. vbnc's diode current follows the reference, while the mirror current follows the held code, which is highest at ss_cold, so vbnc came out low exactly where the mirror carries most. A 0.42/2 diode fixed ss_cold but left the cascodes at 0 mV at ff_hot. The diode is now 0.52/2, which leaves 49 mV on the mirror devices at ss_cold and 45 mV on the lane cascodes at ff_hot. A cascode bias that follows the mirror current would remove this trade.
 
@@ -74,4 +76,4 @@ Failures met while designing the blocks and the benches, each with its cause and
 
 **Run time.** The first whole-circuit runs took 5.3 CPU minutes for 7 us. ngspice lowers trtol to 1 when XSPICE devices are present, and the matrix solve used Sparse 1.3. With `.options klu xtrtol=7`, and a 5 ns maximum step where no tone is recorded, the same powerup run takes 38 CPU seconds with identical figures (code 22.5, 3.68 us, 135.2 uA at tt). The two-tone record keeps a 1 ns step: 2 ns moved IIP3 by 0.014 dB.
 
-**Code at ff_hot differs by one LSB between benches.** At ff_hot the iip3 bench holds 7.5 and the powerup bench 8.5. Applying the tones only after calibration did not change the iip3 bench's code, so the tones are not the cause. The two decks integrate differently (trapezoidal with a 1 ns step, Gear with 5 ns), and at ff_hot the replica moves the comparator input by only 0.4 mV per percent of tail current, so one decision lies within the comparator's resolution of a code boundary. The iip3 bench measured +1.96 dBm at 7.5, and a higher code gives more lane current and so a higher IIP3. The error model, when built, should carry the comparator's resolution at ff_hot.
+**Code at ff_hot differs by one LSB between benches.** At ff_hot the iip3 bench holds 7.5 and the powerup bench 8.5. Applying the tones only after calibration did not change the iip3 bench's code, so the tones are not the cause. The two decks integrate differently (trapezoidal with a 1 ns step, Gear with 5 ns), and at ff_hot the replica moves the comparator input by only 0.4 mV per percent of tail current, so one decision lies within the comparator's resolution of a code boundary. The iip3 bench measured +1.63 dBm at 7.5, and a higher code gives more lane current and so a higher IIP3. The error model, when built, should carry the comparator's resolution at ff_hot.

@@ -30,11 +30,10 @@ Results quoted here name their run, and all of them come from schematic simulati
        so a square-law pair at exactly 200 mV reads +1.86 dBm, not +3.3 dBm.
      - risks iip3 and the spread
      - Budgets use the large-signal figure; the lane-to-replica ratio k is the lever. With
-       k = 1 the typical run left 0.40 dB over +1 dBm and ff_hot missed (+0.89 dBm), so
-       dist_mirror now has k = 5:4.
+       k = 1 the typical run gave +0.96 dBm, so dist_mirror now has k = 5:4.
      - ``tests/test_iip3.py::test_square_law_pair_at_test_level`` (+1.86 dBm) and the iip3 rows:
-       +1.96 dBm worst over the corners (ff_hot) and +2.54 dBm worst over ten mismatch
-       samples, spread 0.98 dB.
+       +1.63 dBm worst over the corners (ff_hot) and +1.92 dBm worst over ten mismatch
+       samples, spread 0.48 dB (CI run of commit 04b7bb9).
    * - DR-3
      - The search keeps the largest code below target, so the residual always lies in
        [-1, 0) LSB, up to -0.5 dB of IIP3 at ff_hot.
@@ -45,12 +44,12 @@ Results quoted here name their run, and all of them come from schematic simulati
    * - DR-4
      - Six bits cannot cover a code span of 7 at an 8% LSB.
      - blocks iip3 at ss_cold
-     - Beta multiplier in weak to moderate inversion; c0 near 12; the needed code was
-       measured at the five crossings before the DAC was sized.
-     - The code printed by powerup and iip3 at every CI corner. Held codes 22.5 at tt, 46.5 at ss_cold and 7.5 at ff_hot (iip3 bench, CI run),
-       so 7.5 codes spare below and 16.5 above. The DAC has c0 = 6 units, because the measured
-       span of needed current over I_lsb was 4.05 between ss_cold and ff_hot (block decks made
-       while sizing, not kept). I_lsb is at most 7% of the least needed current, at ff_hot.
+     - Beta multiplier in weak to moderate inversion; the needed code was measured at the
+       corners and crossings before the DAC was sized, which gave c0 = 6 rather than 12.
+     - The code printed by powerup and iip3 at every CI corner. Held codes 22.5 at tt, 46.5
+       at ss_cold and 7.5 at ff_hot (iip3 bench, CI run of commit 04b7bb9), so 7.5 codes
+       spare below and 16.5 above. The measured span of needed current over I_lsb was
+       4.05 between ss_cold and ff_hot (block decks made while sizing, not kept). I_lsb is at most 7% of the least needed current, at ff_hot.
    * - DR-5
      - ready ignored the supply: on a 100 us ramp the search would finish below 1.62 V with
        the replica in triode.
@@ -80,8 +79,8 @@ Results quoted here name their run, and all of them come from schematic simulati
      - 1 us two-tone record, iip3_uncal and match with a code from the bench, slow ramp at
        tt only.
      - The CI time recorded in the README. A 1 us-ramp whole-circuit run at tt took 35 to 40
-       CPU seconds alone (iip3, powerup). The 100 us-ramp powerup run took 8.7 minutes of
-       wall time in the CI run and sets its length.
+       CPU seconds alone (iip3, powerup). The 100 us-ramp powerup run took 8.2 minutes of
+       wall time in the CI run of commit 04b7bb9 and sets its length.
    * - R-1
      - The iip3 row holds on the extracted core, but a schematic run of kind models judges
        it, and no run puts drawn trim_dac and replica into the whole circuit. A common

@@ -44,15 +44,15 @@ bias_ref.sp and trim_dac.sp are typed out by the scripts in ip/gen/ because thei
 
 ## Results
 
-All figures come from schematic simulation in ngspice (no layout is extracted yet), from the CI run of `make test` on the commit that added this table, as written to spec/table.md by `signoff run`. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and the mismatch runs use fixed seeds at tt.
+All figures come from schematic simulation in ngspice (no layout is extracted yet), from the clean-clone run of .ci/run (`make test`) on commit 04b7bb9, whose table `signoff run` writes to build/signoff/niktailcal/spec/table.md. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and the mismatch runs use fixed seeds at tt.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Lane IIP3 after calibration, tt | at least +1 dBm | +2.60 dBm | tt | met, schematic |
-| Lane IIP3 after calibration, every corner | at least +1 dBm | +1.96 dBm | ff_hot | met, schematic (the row asks for the extracted core, which is pending) |
-| Lane IIP3 after calibration, 10 mismatch samples | at least +1 dBm | +2.54 dBm | tt sample 6 | met, schematic |
-| IIP3 spread over corners and mismatch | at most 2.0 dB | 0.98 dB | | met, schematic |
-| Lane IIP3 with the tt code held, no calibration | (reported) | -0.46 to +6.47 dBm, spread 6.9 dB | ss_cold to ff_hot | stretch, missed at ss_cold |
+| Lane IIP3 after calibration, tt | at least +1 dBm | +1.97 dBm | tt | met, schematic |
+| Lane IIP3 after calibration, every corner | at least +1 dBm | +1.63 dBm | ff_hot | met, schematic (the row asks for the extracted core, which is pending) |
+| Lane IIP3 after calibration, 10 mismatch samples | at least +1 dBm | +1.92 dBm | tt sample 6 | met, schematic |
+| IIP3 spread over corners and mismatch | at most 2.0 dB | 0.48 dB | | met, schematic |
+| Lane IIP3 with the tt code held, no calibration | (reported) | -0.52 to +5.81 dBm, spread 6.3 dB | ss_cold to ff_hot | stretch, missed at ss_cold |
 | Calibration time after vdd reaches 1.62 V, 1 us ramp | at most 5 us | 3.68 us | tt | met, schematic |
 | Calibration time, 100 us ramp (project row) | at most 5 us | 0 us | tt | met, schematic |
 | Supply current less the delivered outputs | at most 300 uA | 135 uA | tt | met, schematic |
@@ -74,9 +74,9 @@ make sim     # whole circuit calibrating at tt: code, calibration time and lane 
 make test    # IIP3 measurement tests, then signoff run on every configuration in signoff/
 ```
 
-`make test` is what CI runs (.ci/run installs what it needs first). In the last CI run on this machine (8 cores) `make test` took 16.4 minutes, of which the 100 us-ramp powerup run alone took 8.7. A 1 us-ramp whole-circuit run at tt takes 35 to 40 CPU seconds.
+`make test` is what CI runs (.ci/run installs what it needs first). In the last CI run on this machine (8 cores, commit 04b7bb9) `make test` took 15.3 minutes, of which the 100 us-ramp powerup run alone took 8.2. A 1 us-ramp whole-circuit run at tt takes 35 to 40 CPU seconds.
 
-The IIP3 measurement (niktailcal/iip3.py) is product code: it reads the bench's two-tone record, takes a coherent single-bin DFT at the tones and the IM3 sidebands, and returns P_IIP3 = P_s + (P_out - P_IM,out) / 2 for the worse sideband, with P_s the power of one tone in the 100 ohm differential shunt.
+The IIP3 measurement (niktailcal/iip3.py) is product code: it reads the bench's two-tone record, takes a coherent single-bin DFT at the tones and the IM3 sidebands, and returns P_IIP3 = P_s + (P_out - P_IM,out) / 2 for the worse sideband, with P_s the power of one tone in the 100 ohm differential shunt. It fails when a tone arrives more than 0.5 dB from the level that the bench states (-10 dBm).
 
 ## Documents
 

@@ -29,7 +29,7 @@ The trim reads the pair's large-signal law directly. The bench holds the replica
 | niktailcal | ip/niktailcal.sp | top level: the blocks, the clock buffer, kit cells between the logic and the analog, the logic in d_cosim |
 | sar_ctrl | logic/sar_ctrl.sv | search logic, run in ngspice through d_cosim and Verilator |
 
-bias_ref.sp and trim_dac.sp are typed out by the scripts in ip/gen/ because their unit cells repeat; edit the scripts. The other cells are kept by hand.
+bias_ref.sp and trim_dac.sp are typed out by the scripts in ip/gen/ (`make netlists`) because their unit cells repeat, so edit the scripts. The other cells are plain SPICE files, edited directly.
 
 ## Ports
 

@@ -6,7 +6,7 @@ VLNGGEN := $(shell dirname $$(dirname $$(command -v ngspice)))/share/ngspice/scr
 LOGIC_SO := build/logic/sar_ctrl.so
 LOGIC_SRC := logic/sar_ctrl_cosim.sv logic/sar_ctrl.sv
 
-.PHONY: all logic netlists sim test pytest signoff clean
+.PHONY: all logic netlists built-netlists sim test pytest signoff clean
 
 all: logic
 
@@ -25,6 +25,12 @@ netlists:
 	$(PYTHON) ip/gen/bias_ref.py ip/bias_ref.sp
 	$(PYTHON) ip/gen/trim_dac.py ip/trim_dac.sp
 
+# fresh copies for signoff to compare with the committed ones
+built-netlists:
+	mkdir -p build/netlists
+	$(PYTHON) ip/gen/bias_ref.py build/netlists/bias_ref.sp
+	$(PYTHON) ip/gen/trim_dac.py build/netlists/trim_dac.sp
+
 # the whole circuit calibrating at tt: code, calibration time and lane IIP3
 sim: logic
 	signoff sim signoff/niktailcal.toml powerup --corner tt --samples 0 --at tramp=1u & \
@@ -34,7 +40,7 @@ sim: logic
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: logic
+signoff: logic built-netlists
 	status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || status=1; \

@@ -22,8 +22,8 @@ Results quoted here name their run, and all of them come from schematic simulati
      - blocks iip3 at ss_cold
      - Identical 23-unit res_high_po strings with a tap at unit 8; the comparator reads the
        high side's tap against the low side's drain.
-     - iip3 and powerup at ss_cold in CI. Device margins: ``signoff sim signoff/niktailcal.toml margins --schematic --corner ss_cold``
-       gives Vds - Vdsat of 0.411 V (high-current side) and 0.892 V on the replica pair, and
+     - iip3 and powerup at ss_cold in CI. Device margins: ``signoff sim signoff/niktailcal.toml margins --schematic --corner ss_cold`` (schematic,
+       on the circuit of commit 8bd12b1, which the later commits keep) gives Vds - Vdsat of 0.411 V (high-current side) and 0.892 V on the replica pair, and
        0.851 V on the lane pair. The crossings run is not built yet (signoff/pending).
    * - DR-2
      - At -10 dBm per tone the two tones peak at sqrt(2) x 200 mV and fully steer the pair,
@@ -69,7 +69,8 @@ Results quoted here name their run, and all of them come from schematic simulati
      - With VCM = 1.20 V the lane tail node at ss_cold sits at the mirror's compliance.
      - risks iip3 at ss_cold
      - VCM = 1.30 V; mirror compliance 0.30 V with 50 mV spare.
-     - iip3 at ss_cold in CI. Mirror margins: the same margins command gives 49 mV on the lane mirror devices and 125 mV
+     - iip3 at ss_cold in CI. Mirror margins: the same margins command (also at ff_hot)
+       gives 49 mV on the lane mirror devices and 125 mV
        on their cascodes at ss_cold, and 217 mV and 45 mV at ff_hot (lane tail at 0.52 V).
        vbnc follows the reference rather than the held code, so these two margins trade
        against each other (doc/design_notes.md).
@@ -79,7 +80,7 @@ Results quoted here name their run, and all of them come from schematic simulati
      - 1 us two-tone record, iip3_uncal and match with a code from the bench, slow ramp at
        tt only.
      - The CI time recorded in the README. A 1 us-ramp whole-circuit run at tt took 35 to 40
-       CPU seconds alone (iip3, powerup). The 100 us-ramp powerup run took 8.2 minutes of
+       CPU seconds alone (iip3 and powerup decks run by hand under /usr/bin/time, schematic). The 100 us-ramp powerup run took 8.2 minutes of
        wall time in the CI run of commit 04b7bb9 and sets its length.
    * - R-1
      - The iip3 row holds on the extracted core, but a schematic run of kind models judges
@@ -97,5 +98,6 @@ Results quoted here name their run, and all of them come from schematic simulati
      - startup counts a run as started only once ready is high and the reference current
        stays within 2% of its final value, and that final value is at least half of its
        tt value. Otherwise it prints 1000 us and fails.
-     - startup at every corner with 1 us and 100 us ramps. Worst 0.51 us at ss_cold on the 1 us ramp; 0 us on every 100 us ramp, each
+     - startup at every corner with 1 us and 100 us ramps. CI run of commit 04b7bb9,
+       schematic: worst 0.51 us at ss_cold on the 1 us ramp; 0 us on every 100 us ramp, each
        with the reference at 16.7 to 31.4 uA (DAC at code 32), above the 11 uA floor.

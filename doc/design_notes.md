@@ -72,8 +72,12 @@ Failures met while designing the blocks and the benches, each with its cause and
 
 **Unpowered copy loading the calibration inputs.** The drift bench keeps a second core unpowered while the first one calibrates. Its swap switches' junctions clamped vcalp and vcaln through their 1 kohm sources, and the first core calibrated to code 0.5. The copy now has its own calibration inputs.
 
+**Held code read as 0.5 in the drift bench.** The deck read each code bit as its vector's last element through `length()` inside an index, which ngspice evaluated to nothing useful, so every bit read 0. The bits are now read with `meas ... find ... at=5.9u`, as in the other decks. A first try at the two hold runs with `meas ... avg par('...')` also failed, because `par()` does not work in a control-block meas. The deck measures `let` vectors instead.
+
+**Operating points of the hold core.** The two drift operating points of the second core converged only through ngspice's transient fallback, which signoff flags. Each temperature now gets a 3 us transient of the powered core instead, read over its last 0.2 us.
+
 **Negative calibration time on the slow ramp.** On the 100 us ramp at tt, ready rises near 1.51 V and the search finishes 2.5 us before vdd reaches 1.62 V, with the same code (22.5) as on the 1 us ramp. The powerup bench printed -2.47 us. A search that completes before 1.62 V now counts as complete at 1.62 V (0 us), and the deck says so in its log.
 
-**Run time.** The first whole-circuit runs took 5.3 CPU minutes for 7 us. ngspice lowers trtol to 1 when XSPICE devices are present, and the matrix solve used Sparse 1.3. With `.options klu xtrtol=7`, and a 5 ns maximum step where no tone is recorded, the same powerup run takes 38 CPU seconds with identical figures (code 22.5, 3.68 us, 135.2 uA at tt). The two-tone record keeps a 1 ns step: 2 ns moved IIP3 by 0.014 dB.
+**Run time.** The first whole-circuit runs took 5.3 CPU minutes for 7 us. ngspice lowers trtol to 1 when XSPICE devices are present, and the matrix solve used Sparse 1.3. With `.options klu xtrtol=7`, and a 5 ns maximum step where no tone is recorded, the same powerup run takes 38 CPU seconds with identical figures (code 22.5, 3.68 us, 135.2 uA at tt). The two-tone record keeps a 1 ns step: 2 ns moved IIP3 by 0.014 dB. Switching the whole circuit's supply off during the drift bench's two hold runs, to save simulating it, made a tt drift run slower (566 s alone, same 19.24%), because the unpowered circuit under a running clock converges poorly; the drift deck keeps it powered.
 
 **Code at ff_hot differs by one LSB between benches.** At ff_hot the iip3 bench holds 7.5 and the powerup bench 8.5. Applying the tones only after calibration did not change the iip3 bench's code, so the tones are not the cause. The two decks integrate differently (trapezoidal with a 1 ns step, Gear with 5 ns), and at ff_hot the replica moves the comparator input by only 0.4 mV per percent of tail current, so one decision lies within the comparator's resolution of a code boundary. The iip3 bench measured +1.63 dBm at 7.5, and a higher code gives more lane current and so a higher IIP3. The error model, when built, should carry the comparator's resolution at ff_hot.

@@ -44,7 +44,7 @@ bias_ref.sp and trim_dac.sp are typed out by the scripts in ip/gen/ (`make netli
 
 ## Results
 
-All figures come from schematic simulation in ngspice (no layout is extracted yet), from the clean-clone run of .ci/run (`make test`) on commit 04b7bb9, whose table `signoff run` writes to build/signoff/niktailcal/spec/table.md. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and the mismatch runs use fixed seeds at tt.
+All figures come from schematic simulation in ngspice (no layout is extracted yet), from the clean-clone runs of .ci/run (`make test`) on commits 04b7bb9 and d12cac5, which gave the same figures, and whose table `signoff run` writes to build/signoff/niktailcal/spec/table.md. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and the mismatch runs use fixed seeds at tt.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -74,7 +74,7 @@ make sim     # whole circuit calibrating at tt: code, calibration time and lane 
 make test    # IIP3 measurement tests, then signoff run on every configuration in signoff/
 ```
 
-`make test` is what CI runs (.ci/run installs what it needs first). In the last CI run on this machine (8 cores, commit 04b7bb9) `make test` took 15.3 minutes, of which the 100 us-ramp powerup run alone took 8.2. A 1 us-ramp whole-circuit run at tt takes 35 to 40 CPU seconds.
+`make test` is what CI runs (.ci/run installs what it needs first). In the last CI run on this machine (8 cores, commit d12cac5) `make test` took 11.9 minutes, of which the 100 us-ramp powerup run alone took 6.3 (8.2 in the run before). A 1 us-ramp whole-circuit run at tt takes 35 to 40 CPU seconds.
 
 The IIP3 measurement (niktailcal/iip3.py) is product code: it reads the bench's two-tone record, takes a coherent single-bin DFT at the tones and the IM3 sidebands, and returns P_IIP3 = P_s + (P_out - P_IM,out) / 2 for the worse sideband, with P_s the power of one tone in the 100 ohm differential shunt. It fails when a tone arrives more than 0.5 dB from the level that the bench states (-10 dBm).
 

@@ -6,7 +6,7 @@ VLNGGEN := $(shell dirname $$(dirname $$(command -v ngspice)))/share/ngspice/scr
 LOGIC_SO := build/logic/sar_ctrl.so
 LOGIC_SRC := logic/sar_ctrl_cosim.sv logic/sar_ctrl.sv
 
-.PHONY: all logic netlists built-netlists sim test pytest signoff clean
+.PHONY: all logic netlists built-netlists layout layout-png sim test pytest signoff clean
 
 all: logic
 
@@ -30,6 +30,21 @@ built-netlists:
 	mkdir -p build/netlists
 	$(PYTHON) ip/gen/bias_ref.py build/netlists/bias_ref.sp
 	$(PYTHON) ip/gen/trim_dac.py build/netlists/trim_dac.sp
+
+# drawn cells, built from their klayout.db scripts
+LAYOUT_CELLS := trim_dac replica
+
+build/layout/%.gds: layout/%.py
+	mkdir -p build/layout
+	$(PYTHON) layout/$*.py $@
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+# pictures of the drawn cells for doc/
+layout-png: layout
+	for cell in $(LAYOUT_CELLS); do \
+	    $(PYTHON) layout/png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # the whole circuit calibrating at tt: code, calibration time and lane IIP3
 sim: logic

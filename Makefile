@@ -55,7 +55,7 @@ sim: logic
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: logic built-netlists
+signoff: logic built-netlists layout
 	status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || status=1; \
@@ -65,3 +65,8 @@ test: pytest signoff
 
 clean:
 	rm -rf build spec
+
+# shortest benches at the crossings of the supply, temperature and passive ranges; not run by CI
+.PHONY: crossings
+crossings: logic layout
+	$(PYTHON) crossings/run.py

@@ -1,6 +1,6 @@
 * bias_ref: cascoded beta-multiplier reference with start-up, cascode biases and ready
 * Typed out by ip/gen/bias_ref.py: edit the script, not this file.
-.subckt bias_ref vdd vss vbp vbpc vbnc ready
+.subckt bias_ref vdd vss vbp vbpc ready
 
 * core PMOS, 14 units of W = 8, L = 1 per branch so one DAC cell carries I/14
 XMPA0 pa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -109,24 +109,6 @@ XMQC1 vncas vbpc vncas_src1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.3
 XMQP2 vncas_src2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMQC2 vncas vbpc vncas_src2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMQN vncas vncas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* vbnc for the distribution mirror: 7 units (4.1 uA at tt) into W = 0.52, L = 2
-* The diode tracks the reference, not the held code, so it is sized for the mirror devices at ss_cold.
-XMVP0 vbnc_src0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMVC0 vbnc vbpc vbnc_src0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMVP1 vbnc_src1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMVC1 vbnc vbpc vbnc_src1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMVP2 vbnc_src2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMVC2 vbnc vbpc vbnc_src2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMVP3 vbnc_src3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMVC3 vbnc vbpc vbnc_src3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMVP4 vbnc_src4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMVC4 vbnc vbpc vbnc_src4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMVP5 vbnc_src5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMVC5 vbnc vbpc vbnc_src5 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMVP6 vbnc_src6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMVC6 vbnc vbpc vbnc_src6 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMVN vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=2 ad=0.151 as=0.151 pd=1.62 ps=1.62
 
 * start-up
 * The leaker pulls start high while vn is low, and MSI and MSJ then pull both vbp

@@ -1,5 +1,5 @@
 * cascoded NMOS distribution mirror, gain 5 to the four lanes and 4 to the replica
-.subckt dist_mirror vdd vss iin vbnc itail0 itail1 itail2 itail3 itail_rep
+.subckt dist_mirror vdd vss iin itail0 itail1 itail2 itail3 itail_rep
 
 * Mirror units are 8/1 so that vdsat stays near 0.12 V for the 0.30 V compliance at
 * ss_cold, and four of them per output keep sigma(I) under 1%. A longer L matches
@@ -8,8 +8,8 @@
 * near 224 mV of overdrive when the replica sits at 200 mV. At the -10 dBm test level the
 * pair fully steers and a square-law pair at 200 mV gives only +1.86 dBm, which left too
 * little margin over +1 dBm at ff_hot with k = 1.
-* Cascodes are 16/0.5 in moderate inversion, which holds the mirror drains near
-* 0.2 V when vbnc comes from a 0.7/2 diode at 4 uA. vdd is not used.
+* Cascodes are 16/0.5 in moderate inversion, and vbnc comes from a diode fed by a copy
+* of the input current (below), which holds the mirror drains at 0.21 to 0.24 V at every corner.
 
 * input unit
 XMCI iin vbnc xin vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -73,9 +73,25 @@ XMBR2 xR iin vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps
 XMBR3 xR iin vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBR4 xR iin vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* cascode bias
+* vbnc follows the held code, not the reference. The code runs from 6.5 to 51.5 over the
+* corners and crossings, and a diode fed from bias_ref put the lane cascodes in triode at
+* ss, 125 C with low passives and left the mirror devices 8 mV from triode at ff, -40 C
+* with high passives.
+* quarter-unit copy of the input, about 4 uA at tt
+XMSC vcopy iin vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 8/1 like the reference core units, which leaves the copy 0.38 V of drain at ss_cold
+XMPD vcopy vcopy vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPO vbnc vcopy vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* diode sized so that mirror and cascode margins come out alike at the worst corners
+XMVN vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=2 ad=0.162 as=0.162 pd=1.7 ps=1.7
+
+* estimated wire load of the cascode gate line
+Cw_vbnc vbnc vss 50f
+
 * vbnc decoupling, about 2.5 pF
 * The cascode sources pull vbnc through Cgs on every code step, and the weak
-* diode in bias_ref recovers slowly. Without this the ff_hot step overshoots.
+* diode recovers slowly. Without this the ff_hot step overshoots.
 XMD1 vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMD2 vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMD3 vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -5,22 +5,18 @@
 + code0 code1 code2 code3 code4 code5 half
 
 * reference, DAC, mirror
-Xref vdd vss vbp vbpc vbnc ready bias_ref
+Xref vdd vss vbp vbpc ready bias_ref
 Xdac vdd vss vbp vbpc code0 code1 code2 code3 code4 code5 half iout trim_dac
-Xmirror vdd vss iout vbnc itail0 itail1 itail2 itail3 itail_rep dist_mirror
+Xmirror vdd vss iout itail0 itail1 itail2 itail3 itail_rep dist_mirror
 
 * replica and comparator
 Xreplica vdd vss vcalp vcaln swap itail_rep inp inn replica
 Xcmp vdd vss cmp_clk inp inn outp outn strongarm
 
-* estimated wire loads of the bias and sense routes
-Cw_vbp vbp vss 50f
-Cw_vbpc vbpc vss 50f
-Cw_vbnc vbnc vss 50f
-Cw_iout iout vss 30f
+* estimated wire load of the replica tail route
+* The bias lines, iout and the sense nodes get their wiring from the extracted trim_dac and
+* replica, which hold most of those routes, so they carry no estimate here.
 Cw_rep itail_rep vss 30f
-Cw_inp inp vss 20f
-Cw_inn inn vss 20f
 
 * clock buffer, and the comparator clock gated in the low half of the period
 Xclkbuf clk vss vss vdd vdd clk_l sky130_fd_sc_hd__clkbuf_2

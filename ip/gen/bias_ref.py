@@ -14,7 +14,7 @@ L = []
 o = L.append
 o('* bias_ref: cascoded beta-multiplier reference with start-up, cascode biases and ready')
 o('* Typed out by ip/gen/bias_ref.py: edit the script, not this file.')
-o('.subckt bias_ref vdd vss vbp vbpc vbnc ready')
+o('.subckt bias_ref vdd vss vbp vbpc ready')
 o('')
 o('* core PMOS, 14 units of W = 8, L = 1 per branch so one DAC cell carries I/14')
 for i in range(14):
@@ -55,13 +55,6 @@ for i in range(3):
     o(mos('MQP%d' % i, 'vncas_src%d' % i, 'vbp', 'vdd', 'vdd', 'p', 8, 1))
     o(mos('MQC%d' % i, 'vncas', 'vbpc', 'vncas_src%d' % i, 'vdd', 'p', 8, 0.5))
 o(mos('MQN', 'vncas', 'vncas', 'vss', 'vss', 'n', 0.5, 4))
-o('')
-o('* vbnc for the distribution mirror: 7 units (4.1 uA at tt) into W = 0.52, L = 2')
-o('* The diode tracks the reference, not the held code, so it is sized for the mirror devices at ss_cold.')
-for i in range(7):
-    o(mos('MVP%d' % i, 'vbnc_src%d' % i, 'vbp', 'vdd', 'vdd', 'p', 8, 1))
-    o(mos('MVC%d' % i, 'vbnc', 'vbpc', 'vbnc_src%d' % i, 'vdd', 'p', 8, 0.5))
-o(mos('MVN', 'vbnc', 'vbnc', 'vss', 'vss', 'n', 0.52, 2))
 o('')
 o('* start-up')
 o('* The leaker pulls start high while vn is low, and MSI and MSJ then pull both vbp')

@@ -1,0 +1,44 @@
+niktailcal distribution mirror saturation margins after calibration
+.include ip/niktailcal.sp
+.include benches/lib/env.sp
+.include benches/lib/lane_ctle.sp
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* Only dist_mirror devices are probed by name. dist_mirror is never drawn, so these names
+* hold when trim_dac and replica run extracted; margins.sp also reads the replica's devices.
+.options klu xtrtol=7 method=gear
+
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Vlane vddl 0 {vdd}
+Xenv vcm vcalp vcaln clk bench_env
+Xdut vdd 0 clk vcalp vcaln itail0 itail1 itail2 itail3 done
++ code0 code1 code2 code3 code4 code5 half niktailcal
+Xlane0 vddl 0 vcm vcm vcm itail0 out0p out0n lane_ctle
+Xlane1 vddl 0 vcm vcm vcm itail1 out1p out1n lane_ctle
+Xlane2 vddl 0 vcm vcm vcm itail2 out2p out2n lane_ctle
+Xlane3 vddl 0 vcm vcm vcm itail3 out3p out3n lane_ctle
+
+.control
+set num_threads=1
+save v(done)
++ @m.xdut.xcore.xmirror.xmb01.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmirror.xmb01.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xcore.xmirror.xmc01.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmirror.xmc01.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xcore.xmirror.xmbr1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmirror.xmbr1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xcore.xmirror.xmcr1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmirror.xmcr1.msky130_fd_pr__nfet_01v8[vdsat]
+tran 1n 6u 0 5n
+meas tran tdone when v(done)=0.8 rise=1
+let last = length(time) - 1
+let mirror_lane = @m.xdut.xcore.xmirror.xmb01.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xcore.xmirror.xmb01.msky130_fd_pr__nfet_01v8[vdsat][last]
+let cascode_lane = @m.xdut.xcore.xmirror.xmc01.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xcore.xmirror.xmc01.msky130_fd_pr__nfet_01v8[vdsat][last]
+let mirror_rep = @m.xdut.xcore.xmirror.xmbr1.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xcore.xmirror.xmbr1.msky130_fd_pr__nfet_01v8[vdsat][last]
+let cascode_rep = @m.xdut.xcore.xmirror.xmcr1.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xcore.xmirror.xmcr1.msky130_fd_pr__nfet_01v8[vdsat][last]
+if tdone lt 5.5u
+  echo "mirror_lane_margin_v = $&mirror_lane"
+  echo "cascode_lane_margin_v = $&cascode_lane"
+  echo "mirror_replica_margin_v = $&mirror_rep"
+  echo "cascode_replica_margin_v = $&cascode_rep"
+else
+  echo "calibration did not finish"
+end
+.endc
+.end

@@ -78,23 +78,18 @@ XMBR4 xR iin vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps
 * corners and crossings, and a diode fed from bias_ref put the lane cascodes in triode at
 * ss, 125 C with low passives and left the mirror devices 8 mV from triode at ff, -40 C
 * with high passives.
-* quarter-unit copy of the input, about 4 uA at tt
-XMSC vcopy iin vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 8/1 like the reference core units, which leaves the copy 0.38 V of drain at ss_cold
-XMPD vcopy vcopy vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPO vbnc vcopy vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* vbnc also moves with every trial code, so it carries no decoupling and its diode runs at
+* half the input current: with a quarter copy and 2.5 pF the mirror drains were still
+* moving when the comparator fired, 0.18 mV of input at ss_cold.
+* half-unit copy of the input, about 8 uA at tt
+XMSC vcopy iin vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* two 8/1 units a side, like the reference core units, which leaves the copy 0.38 V of drain at ss_cold
+XMPD1 vcopy vcopy vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPD2 vcopy vcopy vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPO1 vbnc vcopy vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPO2 vbnc vcopy vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * diode sized so that mirror and cascode margins come out alike at the worst corners
-XMVN vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=2 ad=0.162 as=0.162 pd=1.7 ps=1.7
-
-* estimated wire load of the cascode gate line
-Cw_vbnc vbnc vss 50f
-
-* vbnc decoupling, about 2.5 pF
-* The cascode sources pull vbnc through Cgs on every code step, and the weak
-* diode recovers slowly. Without this the ff_hot step overshoots.
-XMD1 vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMD2 vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMD3 vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMVN vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=2 ad=0.325 as=0.325 pd=2.82 ps=2.82
 
 * wire load, about 250 um each across the five outputs
 CWG iin vss 50f

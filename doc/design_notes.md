@@ -4,7 +4,7 @@ Failures met while designing the blocks and the benches, each with its cause and
 
 ## dist_mirror
 
-**Overshoot and slow settling of the up-step at ff_hot.** A code step from 0 to 32 took 75 to 120 ns to settle to 0.5%, with overshoot. The cascodes' Cgs kicked vbnc on every step while the mirror devices sat close to triode at ff_hot. We added 2.5 pF of MOS decoupling on vbnc and raised the mirror devices' drain voltage (next note). The step now settles in 51 ns.
+**Overshoot and slow settling of the up-step at ff_hot.** A code step from 0 to 32 took 75 to 120 ns to settle to 0.5%, with overshoot. The cascodes' Cgs kicked vbnc on every step while the mirror devices sat close to triode at ff_hot. We added 2.5 pF of MOS decoupling on vbnc and raised the mirror devices' drain voltage (next note). The step then settled in 51 ns. The decoupling went again once vbnc had to follow the code (Comparator settling, below).
 
 **Cascode margin at ss_cold.** With the lane tail at 0.371 V the cascodes had only 43 to 47 mV of Vds - Vdsat, whatever their width. That margin is set by vbnc less the cascode threshold. The vbnc diode in bias_ref went from 0.5/2 to 0.7/2 (same 4 uA at tt), which lowers vbnc, and the cascodes went to 16/0.5, which keeps the mirror devices' drains near 0.2 V.
 
@@ -66,7 +66,7 @@ Failures met while designing the blocks and the benches, each with its cause and
 
 **Tones 6 dB low.** The two-tone decks put tone/2 on each side of the source, which the 50 ohm divider halves again, so each tone reached the shunt at -16 dBm instead of -10 dBm, and IIP3 read about 0.6 dB high. Each side now carries the full 141 mV, and the measurement takes the bench's level (--level-dbm) and fails when a tone arrives more than 0.5 dB away from it.
 
-**Mirror devices near triode at ss_cold.** The margins bench (`signoff sim signoff/niktailcal.toml margins --schematic`) showed the mirror devices of dist_mirror at only 12 mV of Vds - Vdsat at ss_cold. vbnc's diode current follows the reference, while the mirror current follows the held code, which is highest at ss_cold, so vbnc came out low exactly where the mirror carries most. A 0.42/2 diode fixed ss_cold but left the cascodes at 0 mV at ff_hot. The diode is now 0.52/2, which leaves 49 mV on the mirror devices at ss_cold and 45 mV on the lane cascodes at ff_hot. A cascode bias that follows the mirror current would remove this trade.
+**Mirror devices near triode at ss_cold.** The margins bench (`signoff sim signoff/niktailcal.toml margins --schematic`) showed the mirror devices of dist_mirror at only 12 mV of Vds - Vdsat at ss_cold. vbnc's diode current follows the reference, while the mirror current follows the held code, which is highest at ss_cold, so vbnc came out low exactly where the mirror carries most. A 0.42/2 diode fixed ss_cold but left the cascodes at 0 mV at ff_hot. The diode went to 0.52/2, which left 49 mV on the mirror devices at ss_cold and 45 mV on the lane cascodes at ff_hot. The crossings run later showed this trade failing outright, and vbnc now follows the mirror current (next section).
 
 **Trapezoidal ringing on settled currents.** The startup bench failed at ss_cold on the 1 us ramp although the reference had started: the sensed DAC current alternated between 16.27 and 17.18 uA on successive 10 ns steps, so the run never looked settled. That is trapezoidal integration ringing, not the circuit. The decks that measure settled bias currents (startup, powerup, linereg, match, drift) use Gear integration; the two-tone decks keep the trapezoidal rule.
 
@@ -81,3 +81,32 @@ Failures met while designing the blocks and the benches, each with its cause and
 **Run time.** The first whole-circuit runs took 5.3 CPU minutes for 7 us. ngspice lowers trtol to 1 when XSPICE devices are present, and the matrix solve used Sparse 1.3. With `.options klu xtrtol=7`, and a 5 ns maximum step where no tone is recorded, the same powerup run takes 38 CPU seconds with identical figures (code 22.5, 3.68 us, 135.2 uA at tt). The two-tone record keeps a 1 ns step: 2 ns moved IIP3 by 0.014 dB. Switching the whole circuit's supply off during the drift bench's two hold runs, to save simulating it, made a tt drift run slower (566 s alone, same 19.24%), because the unpowered circuit under a running clock converges poorly; the drift deck keeps it powered.
 
 **Code at ff_hot differs by one LSB between benches.** At ff_hot the iip3 bench holds 7.5 and the powerup bench 8.5. Applying the tones only after calibration did not change the iip3 bench's code, so the tones are not the cause. The two decks integrate differently (trapezoidal with a 1 ns step, Gear with 5 ns), and at ff_hot the replica moves the comparator input by only 0.4 mV per percent of tail current, so one decision lies within the comparator's resolution of a code boundary. The iip3 bench measured +1.63 dBm at 7.5, and a higher code gives more lane current and so a higher IIP3. The error model, when built, should carry the comparator's resolution at ff_hot.
+
+## Crossings
+
+**Cascode bias following the reference.** `make crossings` (schematic, on the circuit of commit cf63db2) gave -42 mV of Vds - Vdsat on the lane cascodes and -18 mV on the replica's cascode at ss, 125 C, 1.62 V with low passives, and 8 mV on the lane mirror devices at ff, -40 C, 1.62 V with high passives. vbnc came from a diode fed by seven reference units, but the mirror carries the held code, which runs from 6.5 to 51.5 over the corners and crossings, so the mirror drains moved from 0.13 to 0.41 V. dist_mirror now makes vbnc itself: a quarter-unit copy of its input current, turned by an 8/1 PMOS pair, feeds a 0.56/2 diode, and bias_ref lost its vbnc branch. The mirror drains stay at 0.21 to 0.24 V, and the least margin over the CI corners and crossings is 72 mV (lane mirror devices at ff, 125 C, 1.62 V). The held codes did not change, the tt supply current went from 135.2 to 139.2 uA, and reference start-up at ss_cold on the 1 us ramp went from 0.51 to 0.19 us because vbp and vbpc lost the branch's load. Three project rows on benches/mirror_margins.sp keep the cases that the CI corners can reach.
+
+**Rows on the margins deck.** margins.sp reads the replica's devices by name, and those names are gone once replica is simulated from its extracted netlist. The crossing rows use mirror_margins.sp, which probes only dist_mirror, a cell that is not drawn. margins.sp now needs `--schematic`.
+
+## Layout
+
+**Latch-up distance in the DAC source array.** The first DRC of trim_dac gave 102 Magic LU.3 errors (p-diffusion further than 15 um from an n-tap). The array had n-taps only in its outer ring. An n-tap strip now runs between every two unit rows, which took the row pitch from 9.2 to 9.7 um.
+
+**Base on-switch gates left floating.** The first LVS of trim_dac found one net holding a single pfet gate that belongs on vss. The base cells' on-switch gates come down to the off-switch row's vss strap, and that strap started to the right of where the line lands. The strap now reaches the line.
+
+**Unit offsets in nm.** The first replica layout came out a thousand times too large, because `DBox.from_ibox` does not scale by the database unit, so positions read from the unit cells were taken in nm. The script converts unit-cell boxes with `to_dtype(dbu)`.
+
+**Off-grid vias on the resistor heads.** The res_high_po heads are centred at +/-3.5475 um, half a 5 nm grid step, so vias centred on them were off grid and rounded to widths of 0.145 or 0.155 um, which both DRC decks refused. Every coordinate in layout/replica.py is snapped to 5 nm.
+
+**Implant spacing between resistor rows.** The generator's guard rings carry p+ implant 0.125 um beyond the tap. At an 11.0 um row pitch the implant edges of the load and sense rows were 0.19 um apart, against 0.38 um. The sense row sits 11.2 um below the load row.
+
+**vss joined only through the substrate.** LVS of replica reported the kickback capacitors' tie as reaching vss only through the substrate. vss now runs in metal 1 from the resistor rings through the switch and pair ties to both capacitor strips.
+
+**Metal 1 spacing at the sense row.** The vss link to the switch tie ran 0.105 um from the dummy tie bar. It now continues the ring strap.
+
+## Comparator settling
+
+**Inputs read inside the clock edge.** The first settle bench read the comparator inputs where its clock crossed half the supply, and showed 0.21 mV between the 20 MHz and 5 MHz runs at tt. At that point the tail already conducts and the kickback has started, and where a time step falls inside the edge sets how much of it is seen. The inputs are now read where the clock starts to rise (10% of the supply), and the same run gives 0.017 mV.
+
+**Cascode bias too slow for the search.** Once vbnc followed the mirror's input current, the settle bench (`signoff sim signoff/niktailcal.toml settle`, extracted trim_dac and replica, commit 38d426a) showed the comparator input still moving when the comparator fired: 0.18 mV from its settled value at ss_cold and 0.37 mV at ff_hot, against 0.1 mV. vbnc swings by up to 150 mV between trial codes, and its node held 2.5 pF of decoupling and a diode at a quarter of the input current, so it settled with a time constant of 50 to 60 ns against the 125 ns that a trial code stands before the comparator fires. Removing the decoupling alone left 0.16 mV at ff_hot. The diode now runs at half the input current (a 4/1 copy, two 8/1 PMOS units a side and a 1.12/2 diode, the same current density as before, so the bias point is unchanged) with no decoupling, and the bench gives 0.015 mV at ss_cold, 0.011 mV at tt and 0.056 mV at ff_hot (commit 90bc87f). A full-unit copy gave the same figures for twice the extra current.
+

@@ -31,6 +31,7 @@ BENCHES = [
     ("startup", "tramp=100u", [], ["start_us"]),
 ]
 
+ROW_LINE = re.compile(r"^(stretch )?row (\w+), (met|missed)\b")
 MARGIN_AIM = 0.05
 CODE_LOW = 2
 CODE_HIGH = 61
@@ -49,6 +50,7 @@ class Run:
         if at:
             self.command += ["--at", at]
         self.values = {}
+        self.rows = []
         self.seconds = 0.0
         self.status = 0
         self.output = ""
@@ -64,10 +66,14 @@ def execute(run):
     run.status = result.returncode
     run.output = result.stdout + result.stderr
 
-    # signoff prints each run's figures on one line: "BENCH CORNER [AT]: name=value, ..."
+    # signoff prints each run's figures on one line: "BENCH CORNER [AT]: name=value, ...",
+    # and its verdict on each row that the run feeds: "row NAME, met on ...: text"
     prefix = "%s %s" % (run.bench, run.corner)
     for line in result.stdout.splitlines():
-        if line.startswith(prefix) and ":" in line:
+        verdict = ROW_LINE.match(line)
+        if verdict:
+            run.rows.append((verdict.group(2), bool(verdict.group(1)), verdict.group(3), line.split(":", 1)[1].strip()))
+        elif line.startswith(prefix) and ":" in line:
             for pair in line.split(":", 1)[1].split(","):
                 if "=" in pair:
                     key, value = pair.strip().split("=", 1)
@@ -78,12 +84,8 @@ def execute(run):
     return run
 
 
-def rows_for(limits, bench, figure):
-    return [row for row in limits.get("spec", []) if row.get("figure") == "%s.%s" % (bench, figure)]
-
-
-def judge(limits, run, figure, value):
-    """Limit text and status of one figure."""
+def judge(run, figure, value):
+    """Aim and status of one figure: the project's own aims, or signoff's verdicts on its rows."""
     if figure == "code":
         verdict = "in range" if CODE_LOW < value < CODE_HIGH else "out of range"
         return "%d < code < %d" % (CODE_LOW, CODE_HIGH), verdict
@@ -91,28 +93,7 @@ def judge(limits, run, figure, value):
         if value < 0:
             return "aim 50 mV", "triode"
         return "aim 50 mV", "at aim" if value >= MARGIN_AIM else "below aim"
-
-    limit_text = []
-    verdict = "reported"
-    for row in rows_for(limits, run.bench, figure):
-        if row.get("corners") and run.corner not in row["corners"]:
-            limit_text.append("%s (at %s only)" % (row["name"], ", ".join(row["corners"])))
-            continue
-        bound = []
-        held = True
-        if "min" in row:
-            bound.append("at least %g" % row["min"])
-            held = held and value >= row["min"]
-        if "max" in row:
-            bound.append("at most %g" % row["max"])
-            held = held and value <= row["max"]
-        stretch = row.get("stretch", False)
-        limit_text.append("%s %s%s" % (row["name"], " and ".join(bound), " (stretch)" if stretch else ""))
-        if not held:
-            verdict = "stretch missed" if stretch else "missed"
-        elif verdict == "reported":
-            verdict = "met"
-    return "; ".join(limit_text) or "none", verdict
+    return "no row of its own", "reported"
 
 
 def main():
@@ -122,7 +103,9 @@ def main():
     arguments = parser.parse_args()
     os.chdir(Path(__file__).resolve().parent.parent)
 
-    limits = tomllib.loads(Path(LIMITS).read_text())
+    # signoff sim does not say which rows are stretch rows, which gate nothing
+    stretch_rows = {row["name"] for row in tomllib.loads(Path(LIMITS).read_text()).get("spec", [])
+                    if row.get("stretch")}
     runs = [Run(bench, corner, at, options, figures)
             for bench, at, options, figures in BENCHES for corner in CORNERS]
 
@@ -134,7 +117,9 @@ def main():
 
     failures = []
     lines = ["# Crossing runs", "",
-             "Schematic simulations of %s through signoff sim, one corner a run, no mismatch." % CONFIG, "",
+             "Simulations of %s through signoff sim, one corner a run, no mismatch, with the cells" % CONFIG,
+             "as signoff/niktailcal.toml gives them (trim_dac and replica extracted). Rows are judged by",
+             "signoff sim itself; code range and margins are the project's own aims.", "",
              "| Bench | Corner | Figure | Value | Limit or aim | Status |",
              "|---|---|---|---|---|---|"]
     for run in runs:
@@ -146,11 +131,19 @@ def main():
                 lines.append("| %s | %s | %s | missing | | failed |" % (run.bench, run.label(), figure))
                 continue
             value = run.values[figure]
-            limit, verdict = judge(limits, run, figure, value)
+            limit, verdict = judge(run, figure, value)
             if verdict in ("missed", "out of range", "triode"):
                 failures.append("%s at %s: %s = %g, %s" % (run.bench, run.label(), figure, value, verdict))
             lines.append("| %s | %s | %s | %.4g | %s | %s |" % (
                 run.bench, run.label(), figure, value, limit, verdict))
+
+    lines += ["", "## Rows, as signoff sim judged them", "", "| Bench | Corner | Row | Verdict |", "|---|---|---|---|"]
+    for run in runs:
+        for name, stretch, verdict, text in run.rows:
+            stretch = stretch or name in stretch_rows
+            if verdict == "missed" and not stretch:
+                failures.append("%s at %s: row %s missed" % (run.bench, run.label(), name))
+            lines.append("| %s | %s | %s%s | %s: %s |" % (run.bench, run.label(), name, " (stretch)" if stretch else "", verdict, text))
 
     lines += ["", "## Runs", "", "| Command | Time | Exit |", "|---|---|---|"]
     for run in runs:

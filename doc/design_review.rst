@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working
 concrete cases by hand (headroom, range, start-up, the logic's sequences and the CPU time
 of the longest runs). A second reading of the plan against the specification added the
-R-cases at the end. Each case below has its fix and the test or run that covers it.
-Results quoted here name their run, and all of them come from schematic simulations.
+R-cases, and later work (the crossings, the drawn cells) added the cases after R-2. Each
+case below has its fix and the test or run that covers it. Results quoted here name their
+run and say whether they come from schematics or from the extracted trim_dac and replica.
 
 .. list-table::
    :header-rows: 1
@@ -22,9 +23,11 @@ Results quoted here name their run, and all of them come from schematic simulati
      - blocks iip3 at ss_cold
      - Identical 23-unit res_high_po strings with a tap at unit 8; the comparator reads the
        high side's tap against the low side's drain.
-     - iip3 and powerup at ss_cold in CI. Device margins: ``signoff sim signoff/niktailcal.toml margins --schematic --corner ss_cold`` (schematic,
-       on the circuit of commit 8bd12b1, which the later commits keep) gives Vds - Vdsat of 0.411 V (high-current side) and 0.892 V on the replica pair, and
-       0.851 V on the lane pair. The crossings run is not built yet (signoff/pending).
+     - iip3 and powerup at ss_cold in CI, and the crossings run. Device margins from
+       ``signoff sim signoff/niktailcal.toml margins --schematic`` and ``make crossings``
+       (schematic margins deck, circuit of commit 90bc87f): Vds - Vdsat on the
+       high-current side of the replica pair is 0.410 V at ss_cold and at least 0.336 V at
+       every crossing (ff, -40 C, 1.62 V, passives high), and 0.80 V or more on the lane pair.
    * - DR-2
      - At -10 dBm per tone the two tones peak at sqrt(2) x 200 mV and fully steer the pair,
        so a square-law pair at exactly 200 mV reads +1.86 dBm, not +3.3 dBm.
@@ -32,8 +35,8 @@ Results quoted here name their run, and all of them come from schematic simulati
      - Budgets use the large-signal figure; the lane-to-replica ratio k is the lever. With
        k = 1 the typical run gave +0.96 dBm, so dist_mirror now has k = 5:4.
      - ``tests/test_iip3.py::test_square_law_pair_at_test_level`` (+1.86 dBm) and the iip3 rows:
-       +1.63 dBm worst over the corners (ff_hot) and +1.92 dBm worst over ten mismatch
-       samples, spread 0.48 dB (CI run of commit 04b7bb9).
+       +1.78 dBm worst over the corners (ff_hot) and +1.87 dBm worst over ten mismatch
+       samples, spread 0.45 dB (CI run of commit 3ae361a, extracted trim_dac and replica).
    * - DR-3
      - The search keeps the largest code below target, so the residual always lies in
        [-1, 0) LSB, up to -0.5 dB of IIP3 at ff_hot.
@@ -48,8 +51,11 @@ Results quoted here name their run, and all of them come from schematic simulati
        corners and crossings before the DAC was sized, which gave c0 = 6 rather than 12.
      - The code printed by powerup and iip3 at every CI corner. Held codes 22.5 at tt, 46.5
        at ss_cold and 7.5 at ff_hot (iip3 bench, CI run of commit 04b7bb9), so 7.5 codes
-       spare below and 16.5 above. The measured span of needed current over I_lsb was
-       4.05 between ss_cold and ff_hot (block decks made while sizing, not kept). I_lsb is at most 7% of the least needed current, at ff_hot.
+       spare below and 16.5 above. The crossings run (``make crossings``, commit 90bc87f)
+       holds 6.5 at ss, 125 C, 1.62 V with low passives and 51.5 at ff, -40 C, 1.62 V with
+       high passives, so 6.5 codes spare below and 11.5 above. The measured span of needed
+       current over I_lsb was 4.05 between ss_cold and ff_hot (block decks made while
+       sizing, not kept). I_lsb is at most 7% of the least needed current, at ff_hot.
    * - DR-5
      - ready ignored the supply: on a 100 us ramp the search would finish below 1.62 V with
        the replica in triode.
@@ -69,28 +75,35 @@ Results quoted here name their run, and all of them come from schematic simulati
      - With VCM = 1.20 V the lane tail node at ss_cold sits at the mirror's compliance.
      - risks iip3 at ss_cold
      - VCM = 1.30 V; mirror compliance 0.30 V with 50 mV spare.
-     - iip3 at ss_cold in CI. Mirror margins: the same margins command (also at ff_hot)
-       gives 49 mV on the lane mirror devices and 125 mV
-       on their cascodes at ss_cold, and 217 mV and 45 mV at ff_hot (lane tail at 0.52 V).
-       vbnc follows the reference rather than the held code, so these two margins trade
-       against each other (doc/design_notes.md).
+     - iip3 at ss_cold in CI, the three crossing rows on ``mirror_margins`` (R-3) and the
+       crossings run. Margins from ``make crossings`` (schematic margins deck, commit
+       90bc87f): at least 68 mV on the lane cascodes (ss_cold) and 76 mV on the lane mirror
+       devices (ff, 125 C, 1.62 V) over ss_cold and the three other crossings.
    * - DR-8
      - Whole-circuit runs that power up and search would take the CI time past its aim.
      - risks the 30-minute aim
      - 1 us two-tone record, iip3_uncal and match with a code from the bench, slow ramp at
        tt only.
-     - The CI time recorded in the README. A 1 us-ramp whole-circuit run at tt took 35 to 40
-       CPU seconds alone (iip3 and powerup decks run by hand under /usr/bin/time, schematic). The 100 us-ramp powerup run took 8.2 minutes of
-       wall time in the CI run of commit 04b7bb9 and sets its length.
+     - The CI time recorded in the README: ``make test`` took 16.7 minutes on 8 cores in the
+       CI run of commit 3ae361a, with the extracted trim_dac and replica. A 1 us-ramp
+       whole-circuit run at tt took 49 CPU seconds (powerup) and 67 (iip3) alone
+       (``signoff sim`` with the extracted cells under the shell's ``time``, once each,
+       just before commit 38d426a).
    * - R-1
      - The iip3 row holds on the extracted core, but a schematic run of kind models judges
        it, and no run puts drawn trim_dac and replica into the whole circuit. A common
        wiring resistance in the tap sections of both strings would move the trip point
        without any check seeing it.
      - blocks the iip3 row's meaning
-     - A configuration of kind analog that runs iip3 at the three corners on the whole
-       circuit with extracted trim_dac and replica, to come with the layouts.
-     - Not built yet: listed in signoff/pending with the layouts.
+     - trim_dac and replica are drawn (layout/trim_dac.py, layout/replica.py), and every
+       locked row now simulates their extracted netlists (``layout`` and
+       ``parasitics = "c"`` in signoff/niktailcal.toml). signoff/niktailcal_drawn.toml
+       holds their DRC, LVS and one row on each block alone.
+     - Every locked row in CI, and the crossings run. Lane IIP3 on the extracted core
+       against the schematic is in the table under Extracted core below. Wire resistance is
+       not extracted (``parasitics = "c"``), so a common resistance in the tap sections is
+       still not seen by a simulation. The string units and taps are checked by LVS and by
+       the replica_trip_ratio row, whose planted fault (a tap one unit off) LVS catches.
    * - R-2
      - The start-up figure read zero whenever the reference was flat before vdd reached
        1.62 V, which a reference stuck in its zero state also is.
@@ -98,6 +111,134 @@ Results quoted here name their run, and all of them come from schematic simulati
      - startup counts a run as started only once ready is high and the reference current
        stays within 2% of its final value, and that final value is at least half of its
        tt value. Otherwise it prints 1000 us and fails.
-     - startup at every corner with 1 us and 100 us ramps. CI run of commit 04b7bb9,
-       schematic: worst 0.51 us at ss_cold on the 1 us ramp; 0 us on every 100 us ramp, each
-       with the reference at 16.7 to 31.4 uA (DAC at code 32), above the 11 uA floor.
+     - startup at every corner with 1 us and 100 us ramps. CI run of commit 3ae361a
+       (extracted trim_dac): worst 0.26 us at tt on the 1 us ramp; 0 us on every 100 us
+       ramp, each with the reference at 16.7 to 31.4 uA (DAC at code 32), above the 11 uA
+       floor.
+   * - R-3
+     - At the passive crossings the lane cascodes of dist_mirror fell into triode (-42 mV
+       of Vds - Vdsat at ss, 125 C, 1.62 V, low passives) and the lane mirror devices kept
+       8 mV at ff, -40 C, 1.62 V, high passives, because vbnc followed the reference while
+       the mirror carries the held code.
+     - blocks iip3 at those crossings
+     - dist_mirror biases its cascodes from a copy of its own input current (bias_ref lost
+       its vbnc branch).
+     - Project rows crossing_cascode_fast_hot_low_supply, crossing_cascode_slow_hot and
+       crossing_mirror_fast_cold on benches/mirror_margins.sp in CI (the nearest points that
+       the CI corners reach), and ``make crossings`` for the passive crossings themselves.
+   * - R-4
+     - The extraction adds capacitance on the tap and drain nodes, and a cascode bias that
+       follows the code must settle after every trial code. A comparator input still moving
+       when the comparator fires would bias every decision of the search.
+     - risks iip3 at every corner
+     - vbnc's diode runs at half the mirror input current with no decoupling. The input must
+       lie within 0.1 mV of its settled value at every decision.
+     - benches/settle.sp, outside the rows: the search at 20 MHz against the same search at
+       5 MHz, where each trial code stands 500 ns. Extracted trim_dac and replica, commit
+       90bc87f: worst 0.015 mV at ss_cold, 0.011 mV at tt and 0.056 mV at ff_hot (the first
+       decision after the swap), with the same twelve decisions in both runs. The closest
+       decision lies 0.166 mV from the trip point at ff_hot, 0.40 mV at tt and 1.14 mV at
+       ss_cold. Before the fix the same bench gave 0.18 mV at ss_cold and 0.37 mV at ff_hot.
+
+Crossings
+---------
+
+Before the corners counted as closed, the shortest bench of each block and the two
+whole-circuit benches were run once at the crossings of the specification's ranges:
+slow and cold (the ss_cold corner itself), fast and hot at low supply, and passives
+against transistors. ``make crossings`` runs them from crossings/niktailcal_crossings.toml,
+which CI never reads, and writes build/crossings/summary.md. The figures below come from
+that command on commit 90bc87f (4.6 minutes on 8 cores), with trim_dac and replica
+extracted and the rest schematic. The margins deck runs on schematics because it reads
+the replica's devices by name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Corner
+     - Code
+     - Lane IIP3
+     - Calibration
+     - Start-up, 1 us ramp
+     - Least margin
+   * - ss_cold: ss, 1.62 V, -40 C, passives high
+     - 46.5
+     - +2.09 dBm
+     - 3.68 us
+     - 0.20 us
+     - 68 mV (lane cascode)
+   * - ff_hot_lowv: ff, 1.62 V, 125 C, passives low
+     - 7.5
+     - +1.71 dBm
+     - 3.60 us
+     - 0.06 us
+     - 76 mV (lane mirror)
+   * - ss_hot_passives_low: ss, 1.62 V, 125 C, passives low
+     - 6.5
+     - +1.82 dBm
+     - 3.69 us
+     - 0.15 us
+     - 85 mV (lane mirror)
+   * - ff_cold_passives_high: ff, 1.62 V, -40 C, passives high
+     - 51.5
+     - +2.01 dBm
+     - 3.63 us
+     - 0.14 us
+     - 100 mV (lane mirror)
+
+Every start-up on the 100 us ramp reads 0 us, the held codes agree between the powerup and
+iip3 benches, the output matching without mismatch stays under 0.001%, and the supply
+current runs from 145 to 170 uA. With the typical code held (iip3_uncal) the lanes give
+-0.52 dBm at ss_cold and -0.83 dBm at ff, -40 C with high passives, which is the
+uncalibrated spread that the calibration removes. The first run of the same command, on
+the circuit of commit cf63db2, found the failing case R-3, which was mended before these
+figures were taken.
+
+Extracted core
+--------------
+
+Lane IIP3 with trim_dac and replica extracted (capacitance only), beside the same bench on
+schematics. The CI corners come from the CI run of commit 3ae361a and the crossings from
+``make crossings`` on commit 90bc87f. The schematic column comes from
+``signoff sim crossings/niktailcal_crossings.toml iip3 --corner CORNER --schematic`` on
+commit 3ae361a, whose circuit is that of 90bc87f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Corner
+     - Extracted
+     - Schematic
+     - Held code, extracted / schematic
+   * - tt
+     - +1.97 dBm
+     - +1.97 dBm
+     - 22.5 / 22.5
+   * - ss_cold
+     - +2.09 dBm
+     - +2.09 dBm
+     - 46.5 / 46.5
+   * - ff_hot
+     - +1.78 dBm
+     - +1.64 dBm
+     - 8 / 7.5
+   * - ff, 125 C, 1.62 V, passives low
+     - +1.71 dBm
+     - +1.71 dBm
+     - 7.5 / 7.5
+   * - ss, 125 C, 1.62 V, passives low
+     - +1.82 dBm
+     - +1.82 dBm
+     - 6.5 / 6.5
+   * - ff, -40 C, 1.62 V, passives high
+     - +2.01 dBm
+     - +2.01 dBm
+     - 51.5 / 51.5
+
+The extraction moves nothing but one decision at ff_hot, where the closest decision lies
+0.17 mV from the trip point (R-4) and the held code goes from 7.5 to 8. A higher code gives
+more lane current, so that case reads higher. Wire resistance is not extracted, so these
+figures say nothing about a common resistance in the tap sections (R-1).
+

@@ -9,8 +9,8 @@ The trim reads the pair's large-signal law directly. The bench holds the replica
 ```
  vdd --+------------------+
        | bias_ref         |--vbp, vbpc--> trim_dac --iout--> dist_mirror ==> itail0..3 (lanes, 5 units each)
-       | beta multiplier, |                  ^ code, half       |
-       | start-up, ready  |--vbnc------------------------------>+--> itail_rep (replica, 4 units)
+       | beta multiplier, |                  ^ code, half   own cascode bias
+       | start-up, ready  |                  |                  +--> itail_rep (replica, 4 units)
        +--------+---------+                  |                  |
                 | ready                      |                  v
                 v                            |   vcalp --x-- replica pair, 23-unit strings, taps at 8
@@ -19,17 +19,32 @@ The trim reads the pair's large-signal law directly. The bench holds the replica
                 +------------------------------------------ strongarm <-- clk gated by cmp_en
 ```
 
-| Cell | File | Function |
+| Cell | Files | Function |
 |---|---|---|
-| bias_ref | ip/bias_ref.sp | cascoded beta multiplier (K = 8, res_high_po), start-up, cascode biases, supply-good and reference-good detectors, ready |
-| trim_dac | ip/trim_dac.sp | 6-bit binary cascoded PMOS steering DAC on a base of 6 units, plus a half-LSB cell |
-| replica | ip/replica.sp | replica pair (the lane's 4 x 2/1 nfet_01v8), swap gates, 23-unit load strings with taps at 8, sense mux |
+| bias_ref | ip/bias_ref.sp | cascoded beta multiplier (K = 8, res_high_po), start-up, cascode bias, supply-good and reference-good detectors, ready |
+| trim_dac | ip/trim_dac.sp, layout/trim_dac.py | 6-bit binary cascoded PMOS steering DAC on a base of 6 units, plus a half-LSB cell |
+| replica | ip/replica.sp, layout/replica.py | replica pair (the lane's 4 x 2/1 nfet_01v8), swap gates, 23-unit load strings with taps at 8, sense mux |
 | strongarm | ip/strongarm.sp | StrongARM latch with NOR set-reset output latch |
-| dist_mirror | ip/dist_mirror.sp | cascoded NMOS mirror, 5 units to each lane and 4 to the replica (k = 5:4) |
+| dist_mirror | ip/dist_mirror.sp | cascoded NMOS mirror, 5 units to each lane and 4 to the replica (k = 5:4), with a cascode bias that follows its input current |
 | niktailcal | ip/niktailcal.sp | top level: the blocks, the clock buffer, kit cells between the logic and the analog, the logic in d_cosim |
 | sar_ctrl | logic/sar_ctrl.sv | search logic, run in ngspice through d_cosim and Verilator |
 
 bias_ref.sp and trim_dac.sp are typed out by the scripts in ip/gen/ (`make netlists`) because their unit cells repeat, so edit the scripts. The other cells are plain SPICE files, edited directly.
+
+## Layout
+
+trim_dac and replica, the two cells whose matching sets the trim, are drawn by one klayout.db script each, which places unit devices from the kit's Magic generators. `make layout` builds build/layout/trim_dac.gds and build/layout/replica.gds, and `make layout-png` redraws the pictures in doc/. Every locked row simulates the two cells from their extracted netlists (capacitance only), and signoff/niktailcal_drawn.toml checks their DRC, LVS and one row on each block alone.
+
+| Cell | Size | Matching |
+|---|---|---|
+| trim_dac | 75.9 x 72.9 um | 71 unit sources (8/1) in a 3 x 25 array, every binary group, the base and the half cell centred on the array's centre, a ring of dummy units, n-tap strips between rows; cascodes, switches and inverters in one slice per group below the array |
+| replica | 362.5 x 24.3 um | pair as ABBA over BAAB with end dummies; both load strings interdigitated unit by unit in one row with both taps at the same place, the sense legs in a second row under the taps; switches in mirrored columns; kickback capacitors mirrored about the centre line |
+
+![trim_dac](doc/trim_dac_layout.png)
+
+![replica](doc/replica_layout.png)
+
+The replica is one long strip because its 76 resistor units sit in two rows, one pattern a string. Folding the strings into more rows would make it squarer.
 
 ## Ports
 
@@ -44,26 +59,31 @@ bias_ref.sp and trim_dac.sp are typed out by the scripts in ip/gen/ (`make netli
 
 ## Results
 
-All figures come from schematic simulation in ngspice (no layout is extracted yet), from the clean-clone runs of .ci/run (`make test`) on commits 04b7bb9 and d12cac5, which gave the same figures, and whose table `signoff run` writes to build/signoff/niktailcal/spec/table.md. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and the mismatch runs use fixed seeds at tt.
+The figures below come from the clean-clone run of .ci/run (`make test`) on commit 3ae361a, whose table `signoff run` writes to build/signoff/niktailcal/spec/table.md. trim_dac and replica are simulated from their extracted netlists (capacitance only) in every bench that holds them, while bias_ref, dist_mirror, strongarm and the kit's standard cells stay schematic with estimated wire loads. signoff's table reads "met on the schematic" for every row, because every bench also holds cells that are simulated from their schematics. The run's cells.spice files hold the extracted trim_dac and replica. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and the mismatch runs use fixed seeds at tt.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Lane IIP3 after calibration, tt | at least +1 dBm | +1.97 dBm | tt | met, schematic |
-| Lane IIP3 after calibration, every corner | at least +1 dBm | +1.63 dBm | ff_hot | met, schematic (the row asks for the extracted core, which is pending) |
-| Lane IIP3 after calibration, 10 mismatch samples | at least +1 dBm | +1.92 dBm | tt sample 6 | met, schematic |
-| IIP3 spread over corners and mismatch | at most 2.0 dB | 0.48 dB | | met, schematic |
-| Lane IIP3 with the tt code held, no calibration | (reported) | -0.52 to +5.81 dBm, spread 6.3 dB | ss_cold to ff_hot | stretch, missed at ss_cold |
-| Calibration time after vdd reaches 1.62 V, 1 us ramp | at most 5 us | 3.68 us | tt | met, schematic |
-| Calibration time, 100 us ramp (project row) | at most 5 us | 0 us | tt | met, schematic |
-| Supply current less the delivered outputs | at most 300 uA | 135 uA | tt | met, schematic |
-| Worst output from the mean of four, 30 mismatch samples | at most 3% | 1.27% | tt sample 21 | met, schematic |
-| Output change from 1.62 to 1.98 V, code frozen | at most 4% | 0.09% | ss_cold, -40 C | met, schematic |
-| Reference start-up after 1.62 V, 1 us and 100 us ramps | at most 5 us | 0.51 us | ss_cold, 1 us | met, schematic |
-| Overdrive drift from 27 to 85 C, code frozen | at most 25% (stretch) | 19.3% | ff_hot | met, schematic |
-| Output current noise, 10 kHz to 100 MHz, estimate from .noise | at most 0.1% (stretch) | 0.18% | ss_cold | missed, schematic |
+| Lane IIP3 after calibration, tt | at least +1 dBm | +1.97 dBm | tt | met, extracted core |
+| Lane IIP3 after calibration, every corner | at least +1 dBm | +1.78 dBm | ff_hot | met, extracted core |
+| Lane IIP3 after calibration, 10 mismatch samples | at least +1 dBm | +1.87 dBm | tt sample 7 | met, extracted core |
+| IIP3 spread over corners and mismatch | at most 2.0 dB | 0.45 dB | | met, extracted core |
+| Lane IIP3 with the tt code held, no calibration | (reported) | -0.52 to +5.82 dBm, spread 6.3 dB | ss_cold to ff_hot | stretch, missed at ss_cold |
+| Calibration time after vdd reaches 1.62 V, 1 us ramp | at most 5 us | 3.68 us | tt | met, extracted core |
+| Calibration time, 100 us ramp (project row) | at most 5 us | 0 us | tt | met, extracted core |
+| Supply current less the delivered outputs | at most 300 uA | 148 uA | tt | met, extracted core |
+| Worst output from the mean of four, 30 mismatch samples | at most 3% | 1.90% | tt sample 28 | met, extracted core |
+| Output change from 1.62 to 1.98 V, code frozen | at most 4% | 0.10% | ss_cold, -40 C | met, extracted core |
+| Reference start-up after 1.62 V, 1 us and 100 us ramps | at most 5 us | 0.26 us | tt, 1 us | met, extracted trim_dac |
+| Cascode margins at the crossings that the corners reach (three project rows) | at least 50 mV | 111 mV | ff_hot at -40 C | met, extracted core |
+| Overdrive drift from 27 to 85 C, code frozen | at most 25% (stretch) | 19.3% | ff_hot | met, extracted core |
+| Output current noise, 10 kHz to 100 MHz, estimate from .noise | at most 0.1% (stretch) | 0.19% | ss_cold | missed, extracted core |
 | Model IIP3 against transistors, logic bench and reset test, flow | | not measured | | pending |
 
-The held codes are 22.5 at tt, 46.5 at ss_cold and 7.5 at ff_hot. Everything not met or not built yet is listed in signoff/pending, which CI prints.
+The held codes are 22.5 at tt, 46.5 at ss_cold and 8 at ff_hot. The drawn cells pass DRC and LVS in signoff/niktailcal_drawn.toml (SIGNOFF PASS in the same run), with their block rows at every corner: the DAC's ratio of the currents at codes 46 and 17.5 lies within 0.21% of the device-count ratio (limit 1%), and the replica trips within 0.02% of the 23:8 branch ratio (limit 1%). Both planted faults are caught: a lane of dist_mirror with one unit missing fails output_match, and a replica tap wired one unit off fails LVS.
+
+`make crossings` runs each block's shortest bench, iip3 and powerup at the crossings of the supply, temperature and passive ranges, outside CI. On commit 90bc87f the least lane IIP3 there was +1.71 dBm (ff, 125 C, 1.62 V), the held codes ran from 6.5 to 51.5, and every calibration finished within 3.69 us. doc/design_review.rst has the table.
+
+Everything not met or not built yet is listed in signoff/pending, which CI prints.
 
 ## Using it
 
@@ -74,7 +94,9 @@ make sim     # whole circuit calibrating at tt: code, calibration time and lane 
 make test    # IIP3 measurement tests, then signoff run on every configuration in signoff/
 ```
 
-`make test` is what CI runs (.ci/run installs what it needs first). In the last CI run on this machine (8 cores, commit d12cac5) `make test` took 11.9 minutes, of which the 100 us-ramp powerup run alone took 6.3 (8.2 in the run before). A 1 us-ramp whole-circuit run at tt takes 35 to 40 CPU seconds.
+`make layout` builds the two drawn cells (Magic and KLayout's Python module), and `make crossings` runs the crossings, about 5 minutes on 8 cores.
+
+`make test` is what CI runs (.ci/run installs what it needs first). In the CI run of commit 3ae361a on this machine (8 cores) `make test` took 16.7 minutes, of which signoff/niktailcal.toml's rows took 15.1 and its planted fault 1.1. A 1 us-ramp whole-circuit run at tt takes 50 to 70 CPU seconds.
 
 The IIP3 measurement (niktailcal/iip3.py) is product code: it reads the bench's two-tone record, takes a coherent single-bin DFT at the tones and the IM3 sidebands, and returns P_IIP3 = P_s + (P_out - P_IM,out) / 2 for the worse sideband, with P_s the power of one tone in the 100 ohm differential shunt. It fails when a tone arrives more than 0.5 dB from the level that the bench states (-10 dBm).
 

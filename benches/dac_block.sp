@@ -48,7 +48,7 @@ XMBC2 vbpc vbpc vbpc_top vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 p
 XMBC3 vbpc vbpc vbpc_top vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Ivbpc vbpc 0 2.46u
 
-* vbnc for the load cascode: 4.1 uA into the 0.52/2 diode
+* vbnc for the load cascode, near its value at tt
 Ivbnc vdd vbnc 4.1u
 XMVN vbnc vbnc 0 0 sky130_fd_pr__nfet_01v8 w=0.52 l=2 ad=0.151 as=0.151 pd=1.62 ps=1.62
 

@@ -35,6 +35,8 @@ bias_ref.sp and trim_dac.sp are typed out by the scripts in ip/gen/ (`make netli
 
 trim_dac and replica, the two cells whose matching sets the trim, are drawn by one klayout.db script each, which places unit devices from the kit's Magic generators. `make layout` builds build/layout/trim_dac.gds and build/layout/replica.gds, and `make layout-png` redraws the pictures in doc/. Every locked row simulates the two cells from their extracted netlists (capacitance only), and signoff/niktailcal_drawn.toml checks their DRC, LVS and one row on each block alone.
 
+Sizes come from signoff/niktailcal_drawn.toml in the CI run of commit cb225c3 (5535 and 8791 um2).
+
 | Cell | Size | Matching |
 |---|---|---|
 | trim_dac | 75.9 x 72.9 um | 71 unit sources (8/1) in a 3 x 25 array, every binary group, the base and the half cell centred on the array's centre, a ring of dummy units, n-tap strips between rows; cascodes, switches and inverters in one slice per group below the array |
@@ -81,7 +83,7 @@ The figures below come from the clean-clone runs of .ci/run (`make test`) on com
 
 The held codes are 22.5 at tt, 46.5 at ss_cold and 8 at ff_hot. The drawn cells pass DRC and LVS in signoff/niktailcal_drawn.toml (SIGNOFF PASS in the same run), with their block rows at every corner: the DAC's ratio of the currents at codes 46 and 17.5 lies within 0.21% of the device-count ratio (limit 1%), and the replica trips within 0.02% of the 23:8 branch ratio (limit 1%). Both planted faults are caught: a lane of dist_mirror with one unit missing fails output_match, and a replica tap wired one unit off fails LVS.
 
-`make crossings` runs each block's shortest bench, iip3 and powerup at the crossings of the supply, temperature and passive ranges, outside CI. On commit 90bc87f the least lane IIP3 there was +1.71 dBm (ff, 125 C, 1.62 V), the held codes ran from 6.5 to 51.5, and every calibration finished within 3.69 us. doc/design_review.rst has the table.
+`make crossings` runs each block's shortest bench, iip3 and powerup at the crossings of the supply, temperature and passive ranges, outside CI. On commit 90bc87f, with trim_dac and replica extracted, the least lane IIP3 there was +1.71 dBm (ff, 125 C, 1.62 V), the held codes ran from 6.5 to 51.5, and every calibration finished within 3.69 us. doc/design_review.rst has the table.
 
 Everything not met or not built yet is listed in signoff/pending, which CI prints.
 

@@ -84,7 +84,7 @@ Failures met while designing the blocks and the benches, each with its cause and
 
 ## Crossings
 
-**Cascode bias following the reference.** `make crossings` (schematic, on the circuit of commit cf63db2) gave -42 mV of Vds - Vdsat on the lane cascodes and -18 mV on the replica's cascode at ss, 125 C, 1.62 V with low passives, and 8 mV on the lane mirror devices at ff, -40 C, 1.62 V with high passives. vbnc came from a diode fed by seven reference units, but the mirror carries the held code, which runs from 6.5 to 51.5 over the corners and crossings, so the mirror drains moved from 0.13 to 0.41 V. dist_mirror now makes vbnc itself: a quarter-unit copy of its input current, turned by an 8/1 PMOS pair, feeds a 0.56/2 diode, and bias_ref lost its vbnc branch. The mirror drains stay at 0.21 to 0.24 V, and the least margin over the CI corners and crossings is 72 mV (lane mirror devices at ff, 125 C, 1.62 V). The held codes did not change, the tt supply current went from 135.2 to 139.2 uA, and reference start-up at ss_cold on the 1 us ramp went from 0.51 to 0.19 us because vbp and vbpc lost the branch's load. Three project rows on benches/mirror_margins.sp keep the cases that the CI corners can reach.
+**Cascode bias following the reference.** `make crossings` (schematic, on the circuit of commit cf63db2) gave -42 mV of Vds - Vdsat on the lane cascodes and -18 mV on the replica's cascode at ss, 125 C, 1.62 V with low passives, and 8 mV on the lane mirror devices at ff, -40 C, 1.62 V with high passives. vbnc came from a diode fed by seven reference units, but the mirror carries the held code, which runs from 6.5 to 51.5 over the corners and crossings, so the mirror drains moved from 0.13 to 0.41 V. dist_mirror now makes vbnc itself: a quarter-unit copy of its input current, turned by an 8/1 PMOS pair, feeds a 0.56/2 diode, and bias_ref lost its vbnc branch. The mirror drains stay at 0.21 to 0.24 V, and the least margin over the CI corners and crossings is 72 mV (lane mirror devices at ff, 125 C, 1.62 V). The held codes did not change, the tt supply current went from 135.2 to 139.2 uA (powerup at tt, schematic, before and after), and reference start-up at ss_cold on the 1 us ramp went from 0.51 to 0.19 us because vbp and vbpc lost the branch's load. Three project rows on benches/mirror_margins.sp keep the cases that the CI corners can reach.
 
 **Rows on the margins deck.** margins.sp reads the replica's devices by name, and those names are gone once replica is simulated from its extracted netlist. The crossing rows use mirror_margins.sp, which probes only dist_mirror, a cell that is not drawn. margins.sp now needs `--schematic`.
 
@@ -106,7 +106,7 @@ Failures met while designing the blocks and the benches, each with its cause and
 
 ## Comparator settling
 
-**Inputs read inside the clock edge.** The first settle bench read the comparator inputs where its clock crossed half the supply, and showed 0.21 mV between the 20 MHz and 5 MHz runs at tt. At that point the tail already conducts and the kickback has started, and where a time step falls inside the edge sets how much of it is seen. The inputs are now read where the clock starts to rise (10% of the supply), and the same run gives 0.017 mV.
+**Inputs read inside the clock edge.** The first settle bench read the comparator inputs where its clock crossed half the supply, and showed 0.21 mV between the 20 MHz and 5 MHz runs at tt (schematic, on the circuit of commit cf63db2). At that point the tail already conducts and the kickback has started, and where a time step falls inside the edge sets how much of it is seen. The inputs are now read where the clock starts to rise (10% of the supply), and the same run gives 0.017 mV.
 
-**Cascode bias too slow for the search.** Once vbnc followed the mirror's input current, the settle bench (`signoff sim signoff/niktailcal.toml settle`, extracted trim_dac and replica, commit 38d426a) showed the comparator input still moving when the comparator fired: 0.18 mV from its settled value at ss_cold and 0.37 mV at ff_hot, against 0.1 mV. vbnc swings by up to 150 mV between trial codes, and its node held 2.5 pF of decoupling and a diode at a quarter of the input current, so it settled with a time constant of 50 to 60 ns against the 125 ns that a trial code stands before the comparator fires. Removing the decoupling alone left 0.16 mV at ff_hot. The diode now runs at half the input current (a 4/1 copy, two 8/1 PMOS units a side and a 1.12/2 diode, the same current density as before, so the bias point is unchanged) with no decoupling, and the bench gives 0.015 mV at ss_cold, 0.011 mV at tt and 0.056 mV at ff_hot (commit 90bc87f). A full-unit copy gave the same figures for twice the extra current.
+**Cascode bias too slow for the search.** Once vbnc followed the mirror's input current, the settle bench (`signoff sim signoff/niktailcal.toml settle`, extracted trim_dac and replica, commit 38d426a) showed the comparator input still moving when the comparator fired: 0.18 mV from its settled value at ss_cold and 0.37 mV at ff_hot, against 0.1 mV. vbnc swings by up to 150 mV between trial codes, and its node held 2.5 pF of decoupling and a diode at a quarter of the input current, so it settled with a time constant of 50 to 60 ns against the 125 ns that a trial code stands before the comparator fires. Removing the decoupling alone left 0.16 mV at ff_hot. The diode now runs at half the input current (a 4/1 copy, two 8/1 PMOS units a side and a 1.12/2 diode, the same current density as before, so the bias point is unchanged) with no decoupling, and the bench gives 0.015 mV at ss_cold, 0.011 mV at tt and 0.056 mV at ff_hot (commit 90bc87f). A full-unit copy gave the same figures for twice the extra current. The extra copy current takes the tt supply current from 139 to 148 uA (powerup, CI run of commit cb225c3, extracted trim_dac and replica).
 

@@ -13,8 +13,8 @@ niktailcal overdrive drift: calibrate at 27 C, then hold that code at 85 C
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vlane vddl 0 {vdd}
 Xenv vcm vcalp vcaln clk bench_env
-Xdut vdd 0 clk vcalp vcaln itail0 itail1 itail2 itail3 done
-+ code0 code1 code2 code3 code4 code5 half niktailcal
+Xdut vdd 0 clk vcalp vcaln 0 0 0 0 0 0 0 0 0
++ itail0 itail1 itail2 itail3 done busy range_err code0 code1 code2 code3 code4 code5 half niktailcal
 Xlane0 vddl 0 vcm vcm vcm itail0 out0p out0n lane_ctle
 Xlane1 vddl 0 vcm vcm vcm itail1 out1p out1n lane_ctle
 Xlane2 vddl 0 vcm vcm vcm itail2 out2p out2n lane_ctle
@@ -48,7 +48,7 @@ Rd4 s4 h4 1k
 Rd5 s5 h5 1k
 Rdh sh hh 1k
 Xhold vdd_hold 0 0 hcalp hcaln hold0 hold1 hold2 hold3
-+ h0 h1 h2 h3 h4 h5 hh 0 0 hclk_l hready_l hcmp_l
++ h0 h1 h2 h3 h4 h5 hh 0 0 0 hclk_l hready_l hpor_l hcmp_l
 + hcode0 hcode1 hcode2 hcode3 hcode4 hcode5 hhalf niktailcal_core
 Vdiffp dsrcp vcm 0.1
 Vdiffn dsrcn vcm -0.1

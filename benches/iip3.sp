@@ -17,8 +17,8 @@ niktailcal lane IIP3 after power-up calibration
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vlane vddl 0 {vdd}
 Xenv vcm vcalp vcaln clk bench_env
-Xdut vdd 0 clk vcalp vcaln itail0 itail1 itail2 itail3 done
-+ code0 code1 code2 code3 code4 code5 half niktailcal
+Xdut vdd 0 clk vcalp vcaln 0 0 0 0 0 0 0 0 0
++ itail0 itail1 itail2 itail3 done busy range_err code0 code1 code2 code3 code4 code5 half niktailcal
 
 * two tones from 5 us, after calibration, antiphase on the two sides of every lane;
 * the record runs from 5.5 to 6.5 us

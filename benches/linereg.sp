@@ -12,8 +12,8 @@ niktailcal line regulation: calibrate, freeze the code, sweep the supply from 1.
 Vdd vdd 0 pwl(0 0 1u {vdd} 6u {vdd} 6.5u 1.62 7.5u 1.62 8.5u 1.98 10u 1.98)
 Vlane vddl 0 {vdd}
 Xenv vcm vcalp vcaln clk bench_env
-Xdut vdd 0 clk vcalp vcaln itail0 itail1 itail2 itail3 done
-+ code0 code1 code2 code3 code4 code5 half niktailcal
+Xdut vdd 0 clk vcalp vcaln 0 0 0 0 0 0 0 0 0
++ itail0 itail1 itail2 itail3 done busy range_err code0 code1 code2 code3 code4 code5 half niktailcal
 
 * lane currents through bench ammeters
 Vs0 itail0 t0 0

@@ -16,8 +16,8 @@ niktailcal power-up: calibration time, supply current and held code
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 Vlane vddl 0 {vdd}
 Xenv vcm vcalp vcaln clk bench_env
-Xdut vdd 0 clk vcalp vcaln itail0 itail1 itail2 itail3 done
-+ code0 code1 code2 code3 code4 code5 half niktailcal
+Xdut vdd 0 clk vcalp vcaln 0 0 0 0 0 0 0 0 0
++ itail0 itail1 itail2 itail3 done busy range_err code0 code1 code2 code3 code4 code5 half niktailcal
 
 * lanes idle at their common mode
 Xlane0 vddl 0 vcm vcm vcm itail0 out0p out0n lane_ctle

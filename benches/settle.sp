@@ -19,8 +19,8 @@ niktailcal comparator input settling: each decision at 20 MHz against the same d
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vlane vddl 0 {vdd}
 Xenv vcm vcalp vcaln clk bench_env
-Xdut vdd 0 clk vcalp vcaln itail0 itail1 itail2 itail3 done
-+ code0 code1 code2 code3 code4 code5 half niktailcal
+Xdut vdd 0 clk vcalp vcaln 0 0 0 0 0 0 0 0 0
++ itail0 itail1 itail2 itail3 done busy range_err code0 code1 code2 code3 code4 code5 half niktailcal
 Xlane0 vddl 0 vcm vcm vcm itail0 out0p out0n lane_ctle
 Xlane1 vddl 0 vcm vcm vcm itail1 out1p out1n lane_ctle
 Xlane2 vddl 0 vcm vcm vcm itail2 out2p out2n lane_ctle

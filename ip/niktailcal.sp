@@ -1,7 +1,7 @@
 * niktailcal top level: analog core with its kit-cell drivers, and the search logic
 
 .subckt niktailcal_core vdd vss clk vcalp vcaln itail0 itail1 itail2 itail3
-+ d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l clk_l ready_l cmp_l
++ d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l repen_l clk_l ready_l por_l cmp_l
 + code0 code1 code2 code3 code4 code5 half
 
 * reference, DAC, mirror
@@ -37,25 +37,45 @@ Xbuf_swap swap_l vss vss vdd vdd swap sky130_fd_sc_hd__buf_2
 Xbuf_cmp outp vss vss vdd vdd cmp_l sky130_fd_sc_hd__buf_1
 Xbuf_cmpn outn vss vss vdd vdd cmpn_unused sky130_fd_sc_hd__buf_1
 Xbuf_ready ready vss vss vdd vdd ready_l sky130_fd_sc_hd__buf_1
+* interface stub until bias_ref has its power-on reset and dist_mirror its replica switch
+Xbuf_por ready vss vss vdd vdd por_l sky130_fd_sc_hd__buf_1
+Crepen repen_l vss 2f
 .ends niktailcal_core
 
 
-.subckt niktailcal vdd vss clk vcalp vcaln itail0 itail1 itail2 itail3
-+ done code0 code1 code2 code3 code4 code5 half
+.subckt niktailcal vdd vss clk vcalp vcaln talarm load code_in0 code_in1 code_in2 code_in3
++ code_in4 code_in5 half_in itail0 itail1 itail2 itail3 done busy range_err
++ code0 code1 code2 code3 code4 code5 half
 
 Xcore vdd vss clk vcalp vcaln itail0 itail1 itail2 itail3
-+ d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l clk_l ready_l cmp_l
++ d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l repen_l clk_l ready_l por_l cmp_l
 + code0 code1 code2 code3 code4 code5 half niktailcal_core
+
+* host inputs
+Xbuf_talarm talarm vss vss vdd vdd talarm_l sky130_fd_sc_hd__buf_1
+Xbuf_load load vss vss vdd vdd load_l sky130_fd_sc_hd__buf_1
+Xbuf_ci0 code_in0 vss vss vdd vdd ci0_l sky130_fd_sc_hd__buf_1
+Xbuf_ci1 code_in1 vss vss vdd vdd ci1_l sky130_fd_sc_hd__buf_1
+Xbuf_ci2 code_in2 vss vss vdd vdd ci2_l sky130_fd_sc_hd__buf_1
+Xbuf_ci3 code_in3 vss vss vdd vdd ci3_l sky130_fd_sc_hd__buf_1
+Xbuf_ci4 code_in4 vss vss vdd vdd ci4_l sky130_fd_sc_hd__buf_1
+Xbuf_ci5 code_in5 vss vss vdd vdd ci5_l sky130_fd_sc_hd__buf_1
+Xbuf_hi half_in vss vss vdd vdd hi_l sky130_fd_sc_hd__buf_1
 
 * search logic, Verilated; d_cosim takes each vector MSB first
 .model sar_ctrl_model d_cosim simulation="$ROOT/build/logic/sar_ctrl.so"
 .model to_logic adc_bridge in_low=0.8 in_high=0.8
 .model from_logic dac_bridge out_low=0 out_high={vdd}
 
-Ain [cmp_l ready_l clk_l] [cmp_d ready_d clk_d] to_logic
-Asar [cmp_d ready_d clk_d] [done_d cmpen_d swap_d dh_d d5_d d4_d d3_d d2_d d1_d d0_d] sar_ctrl_model
-Aout [done_d cmpen_d swap_d dh_d d5_d d4_d d3_d d2_d d1_d d0_d]
-+ [done_l cmpen_l swap_l dh_l d5_l d4_l d3_l d2_l d1_l d0_l] from_logic
+Ain [hi_l ci5_l ci4_l ci3_l ci2_l ci1_l ci0_l load_l talarm_l por_l cmp_l ready_l clk_l]
++ [hi_d ci5_d ci4_d ci3_d ci2_d ci1_d ci0_d load_d talarm_d por_d cmp_d ready_d clk_d] to_logic
+Asar [hi_d ci5_d ci4_d ci3_d ci2_d ci1_d ci0_d load_d talarm_d por_d cmp_d ready_d clk_d]
++ [rangeerr_d busy_d repen_d done_d cmpen_d swap_d dh_d d5_d d4_d d3_d d2_d d1_d d0_d] sar_ctrl_model
+Aout [rangeerr_d busy_d repen_d done_d cmpen_d swap_d dh_d d5_d d4_d d3_d d2_d d1_d d0_d]
++ [rangeerr_l busy_l repen_l done_l cmpen_l swap_l dh_l d5_l d4_l d3_l d2_l d1_l d0_l] from_logic
 
+* status outputs
 Xbuf_done done_l vss vss vdd vdd done sky130_fd_sc_hd__buf_2
+Xbuf_busy busy_l vss vss vdd vdd busy sky130_fd_sc_hd__buf_2
+Xbuf_rangeerr rangeerr_l vss vss vdd vdd range_err sky130_fd_sc_hd__buf_2
 .ends niktailcal

@@ -5,14 +5,28 @@
 // codes is held in half-LSB steps on d and dh. done then rises and the comparator stays idle.
 module sar_ctrl (
     input  logic       clk,
+    input  logic       por_n,
     input  logic       ready,
     input  logic       cmp,
+    input  logic       talarm,
+    input  logic       load,
+    input  logic [5:0] code_in,
+    input  logic       half_in,
     output logic [5:0] d,
     output logic       dh,
     output logic       swap,
     output logic       cmp_en,
-    output logic       done
+    output logic       rep_en,
+    output logic       done,
+    output logic       busy,
+    output logic       range_err
 );
+
+  // interface stub: talarm is not served yet
+  wire unused_talarm = talarm;
+  assign rep_en = !done;
+  assign busy = !done;
+  assign range_err = 1'b0;
 
   localparam logic [4:0] SettleCycles = 5'd30;
   localparam logic [4:0] SwapCycles = 5'd4;
@@ -35,8 +49,8 @@ module sar_ctrl (
   logic [6:0] sum_rounded;
 
   // ready comes from the analog reference: two flops before use
-  always_ff @(posedge clk or negedge ready) begin
-    if (!ready) ready_sync <= 2'b00;
+  always_ff @(posedge clk or negedge ready or negedge por_n) begin
+    if (!ready || !por_n) ready_sync <= 2'b00;
     else ready_sync <= {ready_sync[0], 1'b1};
   end
 
@@ -64,6 +78,12 @@ module sar_ctrl (
     end else begin
       case (state)
         Idle: begin
+          if (load) begin
+            state <= Hold;
+            d     <= code_in;
+            dh    <= half_in;
+            done  <= 1'b1;
+          end else
           state <= Settle;
           count <= '0;
           trial <= 6'b100000;

@@ -12,7 +12,7 @@ set_timing_derate -early 0.95
 # Drivers and loads
 # Every port meets a kit cell of the top level, and each output sees 10 fF with its route.
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_2 -pin X [get_ports clk]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {cmp ready}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {cmp ready por_n talarm load code_in[*] half_in}]
 set_load 0.01 [all_outputs]
 
 # Comparator decision
@@ -31,11 +31,35 @@ set_input_delay -clock clk 0.0 [get_ports ready]
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports ready]
 set_false_path -hold -from [get_ports ready]
 
+# Power-on reset
+# por_n releases while ready is still low, and with ready low every flop it clears already
+# holds its reset value, so the release may come at any phase of clk.
+set_input_delay -clock clk 0.0 [get_ports por_n]
+set_false_path -from [get_ports por_n]
+
+# Temperature alarm
+# talarm clocks the alarm request flop alone. Its two-flop synchroniser makes it asynchronous
+# to clk, and its path to busy has no clocked capture.
+create_clock -name talarm -period 50.0 [get_ports talarm]
+set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks talarm]
+
+# Restore inputs
+# The host sets load, code_in and half_in before ready first rises and leaves them, so they
+# are static.
+set_input_delay -clock clk 0.0 [get_ports {load code_in[*] half_in}]
+set_false_path -from [get_ports {load code_in[*] half_in}]
+
 # Code, swap and done
 # A new code has 2.5 periods to settle through the DAC and the mirror before the comparator
 # fires. We hold the logic's own share to the first 10 ns.
 set_output_delay -clock clk -max 40.0 [get_ports {d[*] dh swap done}]
 set_output_delay -clock clk -min 0.0 [get_ports {d[*] dh swap done}]
+
+# Status and replica enable
+# busy, range_err and rep_en go to the host and to the replica switch's slow driver. We give
+# them the same share of the period as the code.
+set_output_delay -clock clk -max 40.0 [get_ports {busy range_err rep_en}]
+set_output_delay -clock clk -min 0.0 [get_ports {busy range_err rep_en}]
 
 # Comparator clock enable
 # cmp_en is latched by the top level's clock gate while clk is high and is used from the

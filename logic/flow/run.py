@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""sar_ctrl through the stock OpenROAD flow on sky130hd, then its routing violations and slack."""
+"""sar_ctrl through the stock OpenROAD flow on sky130hd, then its routing violations, slack and power."""
 
 import json
 import os
@@ -11,11 +11,18 @@ import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from activity import VcdError, vcd_activity
+
 FLOW_DIR = Path(__file__).resolve().parent
 ROOT = FLOW_DIR.parents[1]
 CONFIG = FLOW_DIR / "config.mk"
 SDC = FLOW_DIR / "constraint.sdc"
 CORNERS = ("slow", "fast")
+POWER_BENCH = FLOW_DIR / "power_tb.sv"
+RTL = ROOT / "logic" / "sar_ctrl.sv"
+POWER_SCOPE = "power_tb.dut"
+POWER_WINDOWS = ("held", "search")
+CLOCK_PERIOD_NS = 50.0
 
 ROUTE_CHECKS = """
 read_db {odb}
@@ -51,6 +58,50 @@ foreach pin [get_pins -of_objects [get_cells *] -filter "direction==output"] {{
 report_checks -path_delay min_max -group_path_count 5 -fields {{slew cap}} > {paths}
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
+"""
+
+
+# Activity from an RTL simulation of the window: every input port but the clock and every
+# register output gets the toggle rate and duty of its RTL signal, and OpenSTA carries them
+# through the gates. talarm never moves in either window, so its clock is removed.
+POWER = """
+read_liberty {lib}
+read_db {odb}
+read_sdc {sdc}
+delete_clock [get_clocks talarm]
+set_propagated_clock [all_clocks]
+read_spef {spef}
+
+set clock [get_clocks clk]
+puts "clock period [get_property $clock period]"
+array set activity {{
+{activities}
+}}
+proc annotate {{name}} {{
+  global activity
+  if {{![info exists activity($name)]}} {{
+    puts "unannotated $name"
+    return {{}}
+  }}
+  return $activity($name)
+}}
+foreach port [all_inputs] {{
+  set name [get_full_name $port]
+  if {{$name eq "clk"}} {{ continue }}
+  set value [annotate $name]
+  if {{$value eq ""}} {{ continue }}
+  lassign $value toggles duty
+  set_power_activity -input_ports $port -activity $toggles -duty $duty -clock $clock
+}}
+foreach register [all_registers] {{
+  regsub {{\$_.*$}} [get_full_name $register] "" name
+  set value [annotate $name]
+  if {{$value eq ""}} {{ continue }}
+  lassign $value toggles duty
+  set_power_activity -pins [get_pins -of_objects $register -filter "direction==output"] \\
+      -activity $toggles -duty $duty -clock $clock
+}}
+report_power -digits 6
 """
 
 
@@ -142,6 +193,41 @@ def corner_slack(corner, lib, results, work):
     return setup, hold
 
 
+def window_activity(work, window):
+    # RTL activity of one window, in toggles per clock period
+    result = subprocess.run(["vvp", "-n", str(work / "power.vvp"), f"+window={window}"],
+                            cwd=work, capture_output=True, text=True)
+    (work / f"power_{window}_sim.log").write_text(result.stdout + result.stderr)
+    if result.returncode or f"power_tb: {window} window" not in result.stdout:
+        raise FlowError(f"the {window} activity run failed, see power_{window}_sim.log")
+    activity, _ = vcd_activity((work / f"{window}.vcd").read_text(), POWER_SCOPE)
+    period = CLOCK_PERIOD_NS * 1e-9
+    return "\n".join(f"  {{{name}}} {{{toggles * period:.6g} {duty:.6g}}}"
+                     for name, (toggles, duty) in sorted(activity.items()))
+
+
+def window_power(lib, results, work, window):
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(work / "power.vvp"),
+                             str(POWER_BENCH), str(RTL)], capture_output=True, text=True)
+    if result.returncode:
+        raise FlowError(f"the activity bench does not build:\n{result.stderr}")
+    script = POWER.format(lib=lib, odb=results / "6_final.odb", sdc=SDC,
+                          spef=results / "6_final.spef",
+                          activities=window_activity(work, window))
+    output = openroad(script, work / f"power_{window}.log")
+
+    period = float(find(r"^clock period ([\d.]+)$", output, "clock period").group(1))
+    if abs(period - CLOCK_PERIOD_NS) > 1e-6:
+        raise FlowError(f"clk has a {period} ns period, the activity assumes {CLOCK_PERIOD_NS}")
+    missing = re.findall(r"^unannotated (\S+)$", output, re.M)
+    if missing:
+        raise FlowError(f"{window}: no RTL activity for {missing}")
+    total = find(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", output, "total power").group(1)
+    microwatts = float(total) * 1e6
+    print(f"power {window}: {microwatts:.2f} uW", file=sys.stderr)
+    return microwatts
+
+
 def check_work_folder(work, flow_home):
     if work.is_relative_to(flow_home):
         raise FlowError(f"{work} lies inside FLOW_HOME")
@@ -176,7 +262,7 @@ def main():
     print(f"flow: {minutes:.1f} minutes", file=sys.stderr)
 
     libraries = [f"{corner.upper()}_LIB_FILES" for corner in CORNERS]
-    names = ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR"] + libraries
+    names = ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "LIB_FILES"] + libraries
     variables = flow_variables(str(flow_home), orfs, names)
     results, reports, logs = (Path(variables[name][0]) for name in names[:3])
 
@@ -194,14 +280,22 @@ def main():
             raise FlowError(f"the {corner} corner has {len(libs)} Liberty files, not one")
         slacks.append(corner_slack(corner, libs[0], results, work))
 
+    # power at the platform's typical Liberty (tt, 1.80 V, 25 C)
+    if len(variables["LIB_FILES"]) != 1:
+        raise FlowError(f"the typical corner has {len(variables['LIB_FILES'])} Liberty files")
+    power = {window: window_power(variables["LIB_FILES"][0], results, work, window)
+             for window in POWER_WINDOWS}
+
     print(f"violations = {violations}")
     print(f"setup_slack_ns = {min(setup for setup, _ in slacks):.3f}")
     print(f"hold_slack_ns = {min(hold for _, hold in slacks):.3f}")
+    print(f"power_held_uw = {power['held']:.2f}")
+    print(f"power_search_uw = {power['search']:.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (FlowError, OSError, KeyError, ValueError, ElementTree.ParseError) as error:
+    except (FlowError, VcdError, OSError, KeyError, ValueError, ElementTree.ParseError) as error:
         print(f"run.py: {error}", file=sys.stderr)
         sys.exit(1)

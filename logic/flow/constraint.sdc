@@ -32,8 +32,8 @@ set_max_delay 5.0 -ignore_clock_latency -from [get_ports ready]
 set_false_path -hold -from [get_ports ready]
 
 # Power-on reset
-# por_n releases while ready is still low, and with ready low every flop it clears already
-# holds its reset value, so the release may come at any phase of clk.
+# por_n also clears ready's synchroniser, so for two rising edges after its release every flop
+# it clears is loaded with its reset value, and the release may come at any phase of clk.
 set_input_delay -clock clk 0.0 [get_ports por_n]
 set_false_path -from [get_ports por_n]
 

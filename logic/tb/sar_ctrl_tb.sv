@@ -168,10 +168,14 @@ module sar_ctrl_tb;
   endfunction
 
   // The swapped replica turns the code's signal round at the comparator but not the offset,
-  // so the two swap states see opposite offsets, as in the circuit. Codes in half-LSB steps.
+  // so the two swap states see opposite offsets, as in the circuit. A skew adds to the offset
+  // in the swapped state only, which moves the mean of the two flips by a quarter LSB a unit
+  // and makes ties in the rounding. Codes in half-LSB steps.
+  int skew_quarters;
+
   function automatic bit comparator(int code, bit swapped, int target, real offset);
     real level = real'(2 * code - 2 * target);
-    return swapped ? (offset - level > 0.0) : (level + offset > 0.0);
+    return swapped ? (offset + real'(skew_quarters) - level > 0.0) : (level + offset > 0.0);
   endfunction
 
   // Below target: the comparator reads low, or high when swapped
@@ -277,6 +281,7 @@ module sar_ctrl_tb;
     target_half = target;
     offset_quarter = offset;
     noise_quarters = 0.0;
+    skew_quarters = 0;
     late = 1'b0;
   endtask
 
@@ -675,6 +680,7 @@ module sar_ctrl_tb;
     half_in = 1'b0;
     seed = 32'h2545f491;
     noise_quarters = 0.0;
+    skew_quarters = 0;
     late = 1'b0;
     runs = 0;
     failures = 0;
@@ -728,6 +734,7 @@ module sar_ctrl_tb;
       for (int index = 0; index < PassTargets; index++) begin
         for (int sign = 0; sign < 3; sign++) begin
           start_run(PassTargetHalves[index], 6 * (sign - 1) + index % 3);
+          skew_quarters = (restore + index) % 3 - 1;
           power_on(1'b1, RestoreCodes[restore]);
           if (!rep_en || !busy) fail(CheckRestore, "replica off or busy low before ready");
           raise_ready();

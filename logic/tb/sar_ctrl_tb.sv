@@ -6,7 +6,7 @@ module sar_ctrl_tb;
 
   localparam int ClockHalfNs = 25;
   localparam int SyncCycles = 2;
-  localparam int ReadyWaitCycles = 12;
+  localparam int ReadyWaitCycles = 16;
   localparam int BitCycles = 5;
   localparam int StandCycles = 2;
   localparam int FireCycles = 2;
@@ -33,11 +33,11 @@ module sar_ctrl_tb;
   // rising edge and an odd one just after a falling edge, once the comparator has fired.
   localparam int Drops = 18;
   localparam int DropHalves[Drops] = '{
-      6, 20,                          // wait
-      32, 35, 40, 52, 83,             // first search
-      86, 92,                         // swap wait
-      100, 113, 126, 141, 150, 155,   // second search
-      157, 160, 190                   // after done
+      6, 28,                          // wait
+      40, 43, 48, 60, 91,             // first search
+      94, 100,                        // swap wait
+      108, 121, 134, 149, 158, 163,   // second search
+      165, 168, 198                   // after done
   };
   localparam int LowTimes = 3;
   localparam int LowNs[LowTimes] = '{5, 60, 130};
@@ -56,8 +56,8 @@ module sar_ctrl_tb;
   // Alarm times in cycles after ready rose, and offsets in ns after a rising edge
   localparam int AlarmCycles = 24;
   localparam int AlarmAt[AlarmCycles] = '{
-      -6, 1, 3, 10, 16, 30, 44, 47, 60, 77, 78, 79,
-      90, 96, 110, 112, 113, 114, 120, 126, 140, 160, 175, 200};
+      -6, 1, 3, 10, 20, 34, 48, 51, 64, 81, 82, 83,
+      94, 100, 114, 116, 117, 118, 124, 130, 144, 164, 179, 204};
   localparam int AlarmPhases = 6;
   localparam real AlarmNs[AlarmPhases] = '{0.5, 12.0, 24.9, 25.1, 37.0, 49.9};
 
@@ -67,7 +67,7 @@ module sar_ctrl_tb;
 
   // Power-on resets, in cycles after ready rose
   localparam int Resets = 10;
-  localparam int ResetAt[Resets] = '{-5, 4, 20, 45, 60, 77, 90, 120, 150, 300};
+  localparam int ResetAt[Resets] = '{-5, 4, 24, 49, 64, 81, 94, 124, 154, 304};
 
   localparam int NoisyRuns = 200;
   localparam int ClearSweep = 41;

@@ -60,22 +60,22 @@ Xhlane3 vdd_hold 0 vcm vcm vcm hold3 hout3p hout3n lane_ctle
 .control
 set num_threads=1
 save v(vdd_hold) v(hout0p) v(hout0n) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
-tran 1n 6u 0 5n
+tran 1n 7u 0 5n
 meas tran tdone when v(done)=0.9 rise=1
 let vh = 0.5 * vsupply
-meas tran vb0 find v(code0) at=5.9u
+meas tran vb0 find v(code0) at=6.9u
 let b0 = vb0 gt vh
-meas tran vb1 find v(code1) at=5.9u
+meas tran vb1 find v(code1) at=6.9u
 let b1 = vb1 gt vh
-meas tran vb2 find v(code2) at=5.9u
+meas tran vb2 find v(code2) at=6.9u
 let b2 = vb2 gt vh
-meas tran vb3 find v(code3) at=5.9u
+meas tran vb3 find v(code3) at=6.9u
 let b3 = vb3 gt vh
-meas tran vb4 find v(code4) at=5.9u
+meas tran vb4 find v(code4) at=6.9u
 let b4 = vb4 gt vh
-meas tran vb5 find v(code5) at=5.9u
+meas tran vb5 find v(code5) at=6.9u
 let b5 = vb5 gt vh
-meas tran vbh find v(half) at=5.9u
+meas tran vbh find v(half) at=6.9u
 let bh = vbh gt vh
 let code = b0 + 2*b1 + 4*b2 + 8*b3 + 16*b4 + 32*b5 + 0.5*bh
 echo "code = $&code"
@@ -119,7 +119,7 @@ let vov_85 = 0.1 / sqrt(2 * (1 - sqrt(1 - x * x)))
 echo "85 C: branch ratio $&ratio, overdrive $&vov_85 V"
 set overdrive_85 = "$&vov_85"
 let drift = 100 * abs($overdrive_85 - $overdrive_27) / $overdrive_27
-if tran1.tdone lt 5.5u
+if tran1.tdone lt 6.5u
   echo "vov_drift_pct = $&drift"
 else
   echo "calibration did not finish"

@@ -11,7 +11,7 @@ niktailcal lane IIP3 after power-up calibration
 * on each side at the source, halved by the 50 ohm divider at each gate
 .param tone=0.1414
 .param f1=10e6 f2=11e6
-.param tone_start=5u
+.param tone_start=7u
 .csparam vsupply={vdd}
 
 Vdd vdd 0 pwl(0 0 1u {vdd})
@@ -20,8 +20,8 @@ Xenv vcm vcalp vcaln clk bench_env
 Xdut vdd 0 clk vcalp vcaln 0 0 0 0 0 0 0 0 0
 + itail0 itail1 itail2 itail3 done busy range_err code0 code1 code2 code3 code4 code5 half niktailcal
 
-* two tones from 5 us, after calibration, antiphase on the two sides of every lane;
-* the record runs from 5.5 to 6.5 us
+* two tones from 7 us, after calibration and the replica tail's ramp down, antiphase on the
+* two sides of every lane; the record runs from 7.5 to 8.5 us
 Vp1 tp vcm sin(0 {tone} {f1} {tone_start})
 Vp2 srcp tp sin(0 {tone} {f2} {tone_start})
 Vn1 tn vcm sin(0 {-tone} {f1} {tone_start})
@@ -37,19 +37,19 @@ set num_threads=1
 save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
 + v(xlane0.gp) v(xlane0.gn) v(out0p) v(out0n) v(xlane1.gp) v(xlane1.gn) v(out1p) v(out1n)
 + v(xlane2.gp) v(xlane2.gn) v(out2p) v(out2n) v(xlane3.gp) v(xlane3.gn) v(out3p) v(out3n)
-tran 0.25n 6.5u 0 1n
+tran 0.25n 8.5u 0 1n
 meas tran tdone when v(done)=0.9 rise=1
 let vh = 0.5*vsupply
-meas tran b0 find v(code0) at=5.4u
-meas tran b1 find v(code1) at=5.4u
-meas tran b2 find v(code2) at=5.4u
-meas tran b3 find v(code3) at=5.4u
-meas tran b4 find v(code4) at=5.4u
-meas tran b5 find v(code5) at=5.4u
-meas tran bh find v(half) at=5.4u
+meas tran b0 find v(code0) at=7.4u
+meas tran b1 find v(code1) at=7.4u
+meas tran b2 find v(code2) at=7.4u
+meas tran b3 find v(code3) at=7.4u
+meas tran b4 find v(code4) at=7.4u
+meas tran b5 find v(code5) at=7.4u
+meas tran bh find v(half) at=7.4u
 let code = (b0 gt vh) + 2*(b1 gt vh) + 4*(b2 gt vh) + 8*(b3 gt vh) + 16*(b4 gt vh) + 32*(b5 gt vh) + 0.5*(bh gt vh)
 let done_us = tdone * 1e6
-if tdone lt 5u
+if tdone lt 6.5u
   echo "code = $&code"
   echo "done_us = $&done_us"
   linearize v(xlane0.gp) v(xlane0.gn) v(out0p) v(out0n) v(xlane1.gp) v(xlane1.gn) v(out1p) v(out1n) v(xlane2.gp) v(xlane2.gn) v(out2p) v(out2n) v(xlane3.gp) v(xlane3.gn) v(out3p) v(out3n)

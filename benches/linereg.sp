@@ -9,7 +9,7 @@ niktailcal line regulation: calibrate, freeze the code, sweep the supply from 1.
 .options klu xtrtol=7 method=gear
 
 * calibrate at the corner's supply, then 1.62 V at 7 us and 1.98 V at 9 us
-Vdd vdd 0 pwl(0 0 1u {vdd} 6u {vdd} 6.5u 1.62 7.5u 1.62 8.5u 1.98 10u 1.98)
+Vdd vdd 0 pwl(0 0 1u {vdd} 7.5u {vdd} 8u 1.62 9u 1.62 10u 1.98 11.5u 1.98)
 Vlane vddl 0 {vdd}
 Xenv vcm vcalp vcaln clk bench_env
 Xdut vdd 0 clk vcalp vcaln 0 0 0 0 0 0 0 0 0
@@ -28,18 +28,18 @@ Xlane3 vddl 0 vcm vcm vcm t3 out3p out3n lane_ctle
 .control
 set num_threads=1
 save v(done) i(Vs0) i(Vs1) i(Vs2) i(Vs3)
-tran 1n 10u 0 5n
+tran 1n 11.5u 0 5n
 meas tran tdone when v(done)=0.9 rise=1
 let worst = 0
 foreach lane 0 1 2 3
-  meas tran ilow avg i(Vs$lane) from=7.2u to=7.5u
-  meas tran ihigh avg i(Vs$lane) from=9.7u to=10u
+  meas tran ilow avg i(Vs$lane) from=8.7u to=9u
+  meas tran ihigh avg i(Vs$lane) from=11.2u to=11.5u
   let change = 100 * abs(ihigh - ilow) / abs(ilow)
   if change gt worst
     let worst = change
   end
 end
-if tdone lt 6u
+if tdone lt 6.5u
   echo "delta_pct = $&worst"
 else
   echo "calibration did not finish before the supply sweep"

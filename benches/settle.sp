@@ -12,7 +12,7 @@ niktailcal comparator input settling: each decision at 20 MHz against the same d
 * Inputs are read where the comparator clock starts to rise, before its tail conducts,
 * because the kickback already moves them within the edge. Edges are counted from just
 * before the first firing, since the clock line follows the supply during the ramp.
-.param tstop_slow=18u
+.param tstop_slow=20u
 .csparam tstop_slow={tstop_slow}
 .csparam vsupply={vdd}
 
@@ -38,7 +38,7 @@ let slow_code = vector(12)
 * 20 MHz, as in every other bench
 save v(xdut.xcore.cmp_clk) v(xdut.xcore.inp) v(xdut.xcore.inn) v(xdut.xcore.swap)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 1n 6u 0 5n
+tran 1n 7u 0 5n
 let input = v(xdut.xcore.inp) - v(xdut.xcore.inn)
 let trial = (v(code0) gt vh) + 2*(v(code1) gt vh) + 4*(v(code2) gt vh) + 8*(v(code3) gt vh) + 16*(v(code4) gt vh) + 32*(v(code5) gt vh) + 64*(v(xdut.xcore.swap) gt vh)
 meas tran tfirst when v(xdut.xcore.cmp_clk)=vh rise=1

@@ -17,7 +17,7 @@ IIP3_DECK = ROOT / "benches" / "iip3.sp"
 TOP = "ip/niktailcal.sp"
 
 # the record that the iip3 bench's post step reads, at the deck's output step
-RECORD_START = 5.5e-6
+RECORD_START = 7.5e-6
 RECORD_LENGTH = 1e-6
 RECORD_STEP = 0.25e-9
 LANES = 4

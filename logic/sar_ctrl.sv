@@ -24,10 +24,11 @@ module sar_ctrl (
 );
 
   // The replica is powered from reset, so the wait after ready only covers the reference and
-  // the DAC. The pass wait covers the replica switch's 1 us ramp and the replica's settling.
-  localparam logic [4:0] ReadyWaitCycles = 5'd16;
-  localparam logic [4:0] PassWaitCycles = 5'd30;
-  localparam logic [4:0] SwapCycles = 5'd4;
+  // the DAC. The pass wait covers the replica switch's turn-on, which is slow while the lanes
+  // carry data, and the replica's settling.
+  localparam logic [6:0] ReadyWaitCycles = 7'd16;
+  localparam logic [6:0] PassWaitCycles = 7'd120;
+  localparam logic [6:0] SwapCycles = 7'd4;
 
   // A decision takes five cycles: the code stands for two and a half, the comparator fires in
   // the low half of phase 2, and its answer passes two flops before the code moves at the end
@@ -54,7 +55,7 @@ module sar_ctrl (
   logic [1:0] alarm_sync;
   logic       alarm_set;
   logic       alarm_ack;
-  logic [4:0] count;
+  logic [6:0] count;
   logic [2:0] phase;
   logic [2:0] bit_index;
   logic [6:0] first_flip;
@@ -174,7 +175,7 @@ module sar_ctrl (
         // Start or Restart takes the first cycle of the wait
         Wait: begin
           count <= count + 1'b1;
-          if (count == ReadyWaitCycles - 5'd2) begin
+          if (count == ReadyWaitCycles - 7'd2) begin
             state     <= Search;
             phase     <= '0;
             bit_index <= 3'd5;
@@ -213,7 +214,7 @@ module sar_ctrl (
 
         SearchSwap: begin
           count <= count + 1'b1;
-          if (count == SwapCycles - 5'd1) begin
+          if (count == SwapCycles - 7'd1) begin
             state     <= Search;
             phase     <= '0;
             bit_index <= 3'd5;
@@ -232,11 +233,11 @@ module sar_ctrl (
         // The acknowledge follows busy_q by one cycle, so busy cannot glitch low between them
         PassWait: begin
           count <= count + 1'b1;
-          if (count == 5'd0) begin
+          if (count == 7'd0) begin
             alarm_ack <= alarm_sync[1];
             steps     <= '0;
           end
-          if (count == PassWaitCycles - 5'd1) begin
+          if (count == PassWaitCycles - 7'd1) begin
             state          <= PassWalk;
             phase          <= '0;
             first_decision <= 1'b1;
@@ -292,7 +293,7 @@ module sar_ctrl (
 
         PassSwap: begin
           count <= count + 1'b1;
-          if (count == SwapCycles - 5'd1) begin
+          if (count == SwapCycles - 7'd1) begin
             state          <= PassWalk;
             phase          <= '0;
             first_decision <= 1'b1;

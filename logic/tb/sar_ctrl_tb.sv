@@ -12,7 +12,7 @@ module sar_ctrl_tb;
   localparam int FireCycles = 2;
   localparam int DecisionCycles = 3;
   localparam int SwapCycles = 4;
-  localparam int PassWaitCycles = 30;
+  localparam int PassWaitCycles = 120;
   localparam int Bits = 6;
   localparam int Firings = 2 * Bits;
   localparam int FirstFiring = SyncCycles + ReadyWaitCycles + FireCycles;
@@ -63,7 +63,7 @@ module sar_ctrl_tb;
 
   // Dips of ready around a held code and inside a pass, in cycles after the alarm
   localparam int PassDrops = 8;
-  localparam int PassDropAt[PassDrops] = '{2, 20, 36, 40, 55, 70, 90, 110};
+  localparam int PassDropAt[PassDrops] = '{2, 20, 126, 130, 145, 160, 180, 200};
 
   // Power-on resets, in cycles after ready rose
   localparam int Resets = 10;

@@ -25,13 +25,19 @@ save v(done)
 + @m.xdut.xcore.xmirror.xmc01.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmirror.xmc01.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xmirror.xmbr1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmirror.xmbr1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xmirror.xmcr1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmirror.xmcr1.msky130_fd_pr__nfet_01v8[vdsat]
-tran 1n 6u 0 5n
+tran 1n 7.5u 0 5n
 meas tran tdone when v(done)=0.8 rise=1
 let last = length(time) - 1
+
+* The replica's tail is switched off once the code is held, so its devices are read in the
+* last step of the search, 20 ns before done.
+let tsearch = tdone - 20n
+let searching = time lt tsearch
+let search = mean(searching) * length(searching) - 1
 let mirror_lane = @m.xdut.xcore.xmirror.xmb01.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xcore.xmirror.xmb01.msky130_fd_pr__nfet_01v8[vdsat][last]
 let cascode_lane = @m.xdut.xcore.xmirror.xmc01.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xcore.xmirror.xmc01.msky130_fd_pr__nfet_01v8[vdsat][last]
-let mirror_rep = @m.xdut.xcore.xmirror.xmbr1.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xcore.xmirror.xmbr1.msky130_fd_pr__nfet_01v8[vdsat][last]
-let cascode_rep = @m.xdut.xcore.xmirror.xmcr1.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xcore.xmirror.xmcr1.msky130_fd_pr__nfet_01v8[vdsat][last]
+let mirror_rep = @m.xdut.xcore.xmirror.xmbr1.msky130_fd_pr__nfet_01v8[vds][search] - @m.xdut.xcore.xmirror.xmbr1.msky130_fd_pr__nfet_01v8[vdsat][search]
+let cascode_rep = @m.xdut.xcore.xmirror.xmcr1.msky130_fd_pr__nfet_01v8[vds][search] - @m.xdut.xcore.xmirror.xmcr1.msky130_fd_pr__nfet_01v8[vdsat][search]
 if tdone lt 5.5u
   echo "mirror_lane_margin_v = $&mirror_lane"
   echo "cascode_lane_margin_v = $&cascode_lane"

@@ -21,20 +21,22 @@ save v(vdd) v(xref.por_ok) v(por_buf)
 tran 5n 90u
 let top = tup + tflat
 
-* The rising trip is the detector's decision (por_ok), after which the stretch runs. The
-* falling trip is where por_n itself is asserted, which is the level that a dip must reach
-* to reset the logic. Below about 0.6 V nothing has gate drive, so the searches start there.
-let tlow = 0.6 / vsupply * tup
+* The trips are the detector's decisions (por_ok). Below about 0.8 V the detector has too
+* little gate drive to mean anything, so the searches start there.
+let tlow = 0.8 / vsupply * tup
 let detector = v(xref.por_ok) - 0.5 * v(vdd)
 let reset_out = v(por_buf) - 0.5 * v(vdd)
 meas tran t_trip_rise when detector=0 rise=1 from=$&tlow
+meas tran t_trip_fall when detector=0 fall=1 from=$&top
 meas tran t_release when reset_out=0 rise=1 from=$&tlow
 meas tran t_assert when reset_out=0 fall=1 from=$&top
 meas tran por_trip_rise_v find v(vdd) at=t_trip_rise
-meas tran por_trip_fall_v find v(vdd) at=t_assert
+meas tran por_trip_fall_v find v(vdd) at=t_trip_fall
 let por_hysteresis_mv = (por_trip_rise_v - por_trip_fall_v) * 1e3
 let por_pulse_us = (t_release - t_trip_rise) * 1e6
 echo "por_hysteresis_mv = $&por_hysteresis_mv"
 echo "por_pulse_us = $&por_pulse_us"
+let por_assert_delay_us = (t_assert - t_trip_fall) * 1e6
+echo "por_assert_delay_us = $&por_assert_delay_us"
 .endc
 .end

@@ -9,7 +9,7 @@ niktailcal power-up: calibration time, supply current and held code
 .options klu xtrtol=7 method=gear
 
 .param tramp=1u
-.param tstop={tramp + 6u}
+.param tstop={tramp + 11u}
 .csparam tstop={tstop}
 .csparam vsupply={vdd}
 
@@ -52,6 +52,8 @@ if cal_time lt 0
   let cal_time = 0
 end
 echo "cal_time_us = $&cal_time"
+* The idd window is the last 1 us, after the replica tail has ramped off (about 4 us after
+* done at ss_cold).
 meas tran idd avg i(Vdd) from=$&tidd to=$&tstop
 let idd_ua = -idd * 1e6
 echo "idd_ua = $&idd_ua"

@@ -14,7 +14,7 @@ niktailcal supply dips after calibration: clock running, clock stopped, below th
 
 * One transient: power-up, a dip to 1.30 V with the clock running (A), the same with the clock
 * stopped (B), a slow dip to 0.80 V that crosses the power-on trip (C) while the pass that
-* follows B runs, and a dip whose bottom is the trip measured in C (D). Every dip falls in 1 us,
+* follows B runs, and a dip whose bottom is 20 mV above the trip measured in C (D). Every dip falls in 1 us,
 * stays 1 us and rises in 1 us.
 .param tA=6.5u
 .param tB=15.5u
@@ -25,6 +25,10 @@ niktailcal supply dips after calibration: clock running, clock stopped, below th
 .param tstop=38.5u
 .param vdip=1.30
 .param vdeep=0.80
+* D's bottom sits this far above the trip sampled in C, which reads about 45 mV below the
+* static trip at C's 0.25 V/us, so D lands close to the static trip
+.param trip_offset=0.02
+.csparam trip_offset={trip_offset}
 .csparam tA={tA}
 .csparam tB={tB}
 .csparam tC={tC}
@@ -42,7 +46,7 @@ Vbase base 0 pwl(0 0 1u {vdd}
 + {tB} {vdd} {tB + 1u} {vdip} {tB + 2u} {vdip} {tB + 3u} {vdd}
 + {tC} {vdd} {tC + 0.5u} 1.25 {tC + 2.1u} 0.85 {tC + 2.3u} {vdeep} {tC + 3.3u} {vdeep} {tC + 4.3u} {vdd})
 Vshape shape 0 pwl(0 0 {tD} 0 {tD + 1u} 1 {tD + 2u} 1 {tD + 3u} 0)
-Bvdd vdd 0 v = v(base) - ({vdd} - v(trip_held)) * v(shape)
+Bvdd vdd 0 v = v(base) - ({vdd} - v(trip_held) - {trip_offset}) * v(shape)
 
 * trip sample: the switch follows vdd while the detector reads the supply as good and opens when
 * it switches in C. The control is continuous in the node voltages and its window is a PWL
@@ -118,6 +122,7 @@ foreach point a0 a1 b0 b1 c1 d0 d1
   let done_$point = done_now gt vh
 end
 echo "code = $&code_a0"
+echo "held codes: before A $&code_a0, before B $&code_b0, after C $&code_c1, before D $&code_d0, end $&code_d1"
 
 * A and B: held code, and every lane within 10% 1 us after vdd is back above 1.62 V
 let code_change_running = abs(code_a1 - code_a0)
@@ -175,6 +180,8 @@ echo "por_recal_code_change = $&por_recal_code_change"
 
 * D: bottom at the trip that C measured; the old code or a clean search, never another code
 meas tran trip_measured_v find v(trip_held) at=$&tD
+let dip_bottom = trip_measured_v + trip_offset
+echo "dip_bottom_v = $&dip_bottom"
 meas tran done_min_d min v(done) from=$&tD to=$&back_d
 let trip_dip_reset = done_min_d lt vh
 echo "trip_dip_reset = $&trip_dip_reset"

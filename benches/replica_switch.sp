@@ -10,7 +10,7 @@ niktailcal replica tail switching: lane current disturbance while the replica tu
 * Held code 22.5 (the tt code) at every corner, no search
 .param ton=4u
 .param toff=7u
-.param tstop=12u
+.param tstop=14u
 .csparam ton={ton}
 .csparam toff={toff}
 .csparam tstop={tstop}

@@ -64,10 +64,10 @@ XMC35 itail3 vbnc x3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=3
 XMB35 x3 iin vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * itail_rep, four units
-XMCR1 rep_drain vbnc xR vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMCR2 rep_drain vbnc xR vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMCR3 rep_drain vbnc xR vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMCR4 rep_drain vbnc xR vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMCR1 rep_drain vbnc_rep xR vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMCR2 rep_drain vbnc_rep xR vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMCR3 rep_drain vbnc_rep xR vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMCR4 rep_drain vbnc_rep xR vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMBR1 xR iin vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBR2 xR iin vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBR3 xR iin vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -75,11 +75,20 @@ XMBR4 xR iin vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps
 
 * replica tail switch
 * The switch sits above the replica's cascodes and its gate ramps, so the replica branch's
-* mirror and cascode devices leave triode slowly and their channel charge reaches iin and the
-* undecoupled vbnc as a small current rather than a kick.
+* mirror and cascode devices leave triode slowly. Their gate charge still comes out as the
+* replica turns on (about 15 fC into iin), which moved the lanes by 0.8% at a 1 us ramp.
 * W/L = 80 in two devices: 7 mV of drop at ss_cold and 1.62 V
 XMSW1 itail_rep rep_gate rep_drain vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMSW2 itail_rep rep_gate rep_drain vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* charge cancellation on iin
+* rep_cancel falls from vdd as the switch gate passes about 0.8 V, and XMCC takes back from
+* iin roughly the charge that the replica's mirror units release there. The L = 2 puts the
+* edge in the middle of their release. The pull-up draws about 3.6 uA while the replica is on.
+XMCD rep_cancel rep_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRCD vdd rep_cancel vss sky130_fd_pr__res_high_po w=0.35 l=500
+* gate and overlap, about 15 fC over the swing at tt
+XMCC iin rep_cancel iin vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * current-starved gate driver
 * The ramp currents come from a local PMOS and NMOS diode pair fed by a small copy of iin.
@@ -92,12 +101,13 @@ XMRM rep_bias_p iin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122
 XMRQ rep_bias_p rep_bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRK rep_bias_n rep_bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRL rep_bias_n rep_bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* pull-up at the full 0.14 uA: 0.9 us from 10 to 90% at tt, inside the logic's 1.5 us pass wait
-XMRP rep_up rep_bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pull-up at 0.1 uA: 1.2 us from 10 to 90% at tt, with the replica at full current 0.7 us
+* after rep_en, inside the logic's 1.5 us pass wait
+XMRP rep_up rep_bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRU rep_gate rep_en_n rep_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRD rep_gate rep_en_n rep_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* pull-down at an eighth of that, 3.7 us at tt: nothing waits for the replica to turn off,
-* and the slow ramp holds the lanes within 0.2%
+* pull-down at 0.02 uA, 3.9 us at tt: nothing waits for the replica to turn off, and the
+* slow ramp holds the lanes within 0.1%
 XMRN rep_down rep_bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * cascode bias
@@ -117,6 +127,10 @@ XMPO1 vbnc vcopy vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.5
 XMPO2 vbnc vcopy vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * diode sized so that mirror and cascode margins come out alike at the worst corners
 XMVN vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=2 ad=0.325 as=0.325 pd=2.82 ps=2.82
+* The replica's cascodes have their own copy of vbnc at the same current density (half the
+* current into half the diode), because their gate charge moves as the replica switches.
+XMPO3 vbnc_rep vcopy vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMVR vbnc_rep vbnc_rep vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=2 ad=0.162 as=0.162 pd=1.7 ps=1.7
 
 * wire load, about 250 um each across the five outputs
 CWG iin vss 50f

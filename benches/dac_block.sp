@@ -53,7 +53,7 @@ Ivbnc vdd vbnc 4.1u
 XMVN vbnc vbnc 0 0 sky130_fd_pr__nfet_01v8 w=0.52 l=2 ad=0.151 as=0.151 pd=1.62 ps=1.62
 
 * code lines through 1 kohm
-Xcode vdd d0 d1 d2 d3 d4 d5 dh swap_l cmpen_l repen_l bench_code
+Xcode vdd d0 d1 d2 d3 d4 d5 dh swap_l cmpen_l repen_l done_l bench_code
 + cb0={k0} cb1={k1} cb2={k2} cb3={k3} cb4={k4} cb5={k5} cbh={kh}
 Xdut vdd 0 vbp vbpc d0 d1 d2 d3 d4 d5 dh iout trim_dac
 

@@ -48,7 +48,7 @@ Rd4 s4 h4 1k
 Rd5 s5 h5 1k
 Rdh sh hh 1k
 Xhold vdd_hold 0 0 hcalp hcaln hold0 hold1 hold2 hold3
-+ h0 h1 h2 h3 h4 h5 hh 0 0 0 hclk_l hready_l hpor_l hcmp_l
++ h0 h1 h2 h3 h4 h5 hh 0 0 0 vdd_hold hclk_l hready_l hpor_l hcmp_l
 + hcode0 hcode1 hcode2 hcode3 hcode4 hcode5 hhalf niktailcal_core
 Vdiffp dsrcp vcm 0.1
 Vdiffn dsrcn vcm -0.1

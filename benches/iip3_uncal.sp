@@ -15,9 +15,9 @@ niktailcal lane IIP3 with the code held from the bench, no search
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vlane vddl 0 {vdd}
 Xenv vcm vcalp vcaln clk bench_env
-Xcode vdd d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l repen_l bench_code cb0=0 cb1=1 cb2=1 cb3=0 cb4=1 cb5=0 cbh=1
+Xcode vdd d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l repen_l done_l bench_code cb0=0 cb1=1 cb2=1 cb3=0 cb4=1 cb5=0 cbh=1
 Xdut vdd 0 0 vcalp vcaln itail0 itail1 itail2 itail3
-+ d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l repen_l clk_l ready_l por_l cmp_l
++ d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l repen_l done_l clk_l ready_l por_l cmp_l
 + code0 code1 code2 code3 code4 code5 half niktailcal_core
 
 Vp1 tp vcm sin(0 {tone} {f1})

@@ -12,9 +12,9 @@ niktailcal output matching: reference, DAC and mirror at a held code, lane loads
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vlane vddl 0 {vdd}
 Xenv vcm vcalp vcaln clk bench_env
-Xcode vdd d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l repen_l bench_code
+Xcode vdd d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l repen_l done_l bench_code
 Xdut vdd 0 0 vcalp vcaln itail0 itail1 itail2 itail3
-+ d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l repen_l clk_l ready_l por_l cmp_l
++ d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l repen_l done_l clk_l ready_l por_l cmp_l
 + code0 code1 code2 code3 code4 code5 half niktailcal_core
 
 Vs0 itail0 t0 0

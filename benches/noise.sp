@@ -11,9 +11,9 @@ niktailcal output current noise of one lane tail at a held code, estimate from .
 Vdd vdd 0 {vdd} ac 1
 Vlane vddl 0 {vdd}
 Xenv vcm vcalp vcaln clk bench_env
-Xcode vdd d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l repen_l bench_code
+Xcode vdd d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l repen_l done_l bench_code
 Xdut vdd 0 0 vcalp vcaln itail0 itail1 itail2 itail3
-+ d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l repen_l clk_l ready_l por_l cmp_l
++ d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l repen_l done_l clk_l ready_l por_l cmp_l
 + code0 code1 code2 code3 code4 code5 half niktailcal_core
 
 * lane 0's tail current, read as a voltage across a 1 ohm transimpedance

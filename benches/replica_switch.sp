@@ -7,10 +7,11 @@ niktailcal replica tail switching: lane current disturbance while the replica tu
 
 .options klu xtrtol=7 method=gear
 
-* Held code 22.5 (the tt code) at every corner, no search
+* Held code 22.5 (the tt code) at every corner, no search. done is held high, as in a
+* background pass, so the switch turns on at its slow rate.
 .param ton=4u
-.param toff=7u
-.param tstop=14u
+.param toff=11u
+.param tstop=17u
 .csparam ton={ton}
 .csparam toff={toff}
 .csparam tstop={tstop}
@@ -19,9 +20,9 @@ niktailcal replica tail switching: lane current disturbance while the replica tu
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vlane vddl 0 {vdd}
 Xenv vcm vcalp vcaln clk bench_env
-Xcode vdd d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l repen_unused bench_code cb0=0 cb1=1 cb2=1 cb3=0 cb4=1 cb5=0 cbh=1
+Xcode vdd d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l repen_unused done_l bench_code cb0=0 cb1=1 cb2=1 cb3=0 cb4=1 cb5=0 cbh=1
 Xdut vdd 0 0 vcalp vcaln itail0 itail1 itail2 itail3
-+ d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l repen_l clk_l ready_l por_l cmp_l
++ d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l repen_l done_l clk_l ready_l por_l cmp_l
 + code0 code1 code2 code3 code4 code5 half niktailcal_core
 
 * replica enable as the logic's bridge drives it, 1 ns edges through 1 kohm

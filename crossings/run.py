@@ -29,12 +29,15 @@ BENCHES = [
     ("match", None, [], ["mismatch_pct"]),
     ("startup", "tramp=1u", [], ["start_us"]),
     ("startup", "tramp=100u", [], ["start_us"]),
+    ("por", None, [], ["por_trip_rise_v", "por_trip_fall_v", "por_hysteresis_mv"]),
 ]
 
 ROW_LINE = re.compile(r"^(stretch )?row (\w+), (met|missed)\b")
 MARGIN_AIM = 0.05
 CODE_LOW = 2
 CODE_HIGH = 61
+POR_LOW = 0.9
+POR_HIGH = 1.2
 
 
 class Run:
@@ -89,6 +92,8 @@ def judge(run, figure, value):
     if figure == "code":
         verdict = "in range" if CODE_LOW < value < CODE_HIGH else "out of range"
         return "%d < code < %d" % (CODE_LOW, CODE_HIGH), verdict
+    if figure in ("por_trip_rise_v", "por_trip_fall_v"):
+        return "0.9 to 1.2 V", "in window" if POR_LOW <= value <= POR_HIGH else "outside window"
     if figure in MARGINS:
         if value < 0:
             return "aim 50 mV", "triode"

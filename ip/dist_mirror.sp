@@ -1,5 +1,5 @@
 * cascoded NMOS distribution mirror, gain 5 to the four lanes and 4 to the replica
-.subckt dist_mirror vdd vss iin rep_en itail0 itail1 itail2 itail3 itail_rep
+.subckt dist_mirror vdd vss iin rep_en rep_slow itail0 itail1 itail2 itail3 itail_rep
 
 * Mirror units are 8/1 so that vdsat stays near 0.12 V for the 0.30 V compliance at
 * ss_cold, and four of them per output keep sigma(I) under 1%. A longer L matches
@@ -101,9 +101,17 @@ XMRM rep_bias_p iin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122
 XMRQ rep_bias_p rep_bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRK rep_bias_n rep_bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRL rep_bias_n rep_bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* pull-up at 0.1 uA: 1.2 us from 10 to 90% at tt, with the replica at full current 0.7 us
-* after rep_en, inside the logic's 1.5 us pass wait
-XMRP rep_up rep_bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pull-up
+* rep_slow is high while a code is held, so a background pass turns the replica on with
+* the slow source alone, about a quarter of the current, while the lanes carry data. During
+* the power-up search the fast source joins it: the replica must be at full current within
+* about 1 us of the end of the power-on reset, and at a 1.2 us ramp the lanes moved 0.33%
+* at ss_cold.
+* fast, about 0.1 uA at tt
+XMRP rep_fast rep_bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRF rep_up rep_slow rep_fast vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* slow, about 0.03 uA at tt
+XMRS rep_up rep_bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRU rep_gate rep_en_n rep_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRD rep_gate rep_en_n rep_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * pull-down at 0.02 uA, 3.9 us at tt: nothing waits for the replica to turn off, and the

@@ -1,13 +1,13 @@
 * niktailcal top level: analog core with its kit-cell drivers, and the search logic
 
 .subckt niktailcal_core vdd vss clk vcalp vcaln itail0 itail1 itail2 itail3
-+ d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l repen_l clk_l ready_l por_l cmp_l
++ d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l repen_l done_l clk_l ready_l por_l cmp_l
 + code0 code1 code2 code3 code4 code5 half
 
 * reference, DAC, mirror
 Xref vdd vss vbp vbpc ready por_n bias_ref
 Xdac vdd vss vbp vbpc code0 code1 code2 code3 code4 code5 half iout trim_dac
-Xmirror vdd vss iout rep_en itail0 itail1 itail2 itail3 itail_rep dist_mirror
+Xmirror vdd vss iout rep_en rep_slow itail0 itail1 itail2 itail3 itail_rep dist_mirror
 
 * replica and comparator
 Xreplica vdd vss vcalp vcaln swap itail_rep inp inn replica
@@ -35,6 +35,7 @@ Xbuf_swap swap_l vss vss vdd vdd swap sky130_fd_sc_hd__buf_2
 
 * replica tail enable from the logic
 Xbuf_repen repen_l vss vss vdd vdd rep_en sky130_fd_sc_hd__buf_1
+Xbuf_slow done_l vss vss vdd vdd rep_slow sky130_fd_sc_hd__buf_1
 
 * comparator, ready and power-on reset to the logic; outn gets the same load as outp
 Xbuf_cmp outp vss vss vdd vdd cmp_l sky130_fd_sc_hd__buf_1
@@ -49,7 +50,7 @@ Xbuf_por por_n vss vss vdd vdd por_l sky130_fd_sc_hd__buf_1
 + code0 code1 code2 code3 code4 code5 half
 
 Xcore vdd vss clk vcalp vcaln itail0 itail1 itail2 itail3
-+ d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l repen_l clk_l ready_l por_l cmp_l
++ d0_l d1_l d2_l d3_l d4_l d5_l dh_l swap_l cmpen_l repen_l done_l clk_l ready_l por_l cmp_l
 + code0 code1 code2 code3 code4 code5 half niktailcal_core
 
 * host inputs

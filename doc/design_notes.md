@@ -154,3 +154,57 @@ Figures in this section come from runs of the model bench and its block decks wh
 **SDC names that match nothing.** OpenSTA only warns when an SDC names a missing port, and the path then goes untimed with optimistic slack. The timing sessions of logic/flow/run.py therefore fail on any warning.
 
 **Unannotated drivers.** The routed block has 8 drivers without parasitics (flow bench, CI run of commit 0e1440e): unused half-adder outputs, the clock tree's dummy loads and the tie cells' unused outputs, none of which drives a load. The script accepts an unannotated driver only when it has no load.
+
+## Power-on reset
+
+Figures in this section come from benches/por.sp (`signoff sim signoff/niktailcal.toml por`, schematic bias_ref, slow supply ramps up and down) and from scratch decks run while the detector was sized, which were not kept.
+
+**Trip spread.** A trip set by a resistor-divided supply against a device threshold moves with that threshold by the same relative amount over process and temperature, which leaves no room in the 0.9 to 1.2 V window once mismatch is added. The sense stack (0.42/16 nfet_01v8, two 0.42/8 in series) now runs near its zero-temperature-coefficient point at about 0.8 V of gate, from a tap at 0.768 of vdd. The rising trip then lies between 0.977 V (ff_hot) and 1.171 V (ss, 125 C, low passives) over the corners and crossings.
+
+**No hysteresis.** A divider segment shorted by an NMOS from the output had a loop gain below one: 1.073 V rising and 1.068 V falling at tt. A second gain stage with a half-strength stack, switched in by the first stage's decision, gives 49 to 72 mV.
+
+**Long device out of the model's range.** A 0.42/20 nfet failed the operating point at ss at -40 C and at 125 C. Two 0.42/8 devices in series replace it.
+
+**Stretch that lasted 3.5 us.** The stretch capacitor was charged through a PMOS switch, which had no gate drive near the trip, and the stretch read 3.47 us at tt on the slow ramp. A plain resistor charges it now (0.26 to 0.48 us over the corners).
+
+**por_n high at 0.7 to 0.85 V.** A PMOS first inverter after the hold capacitor let por_n rise between 0.67 and 0.85 V at ss_cold. A resistor pull-up replaces it.
+
+**Falling level set by the discharge device.** A 4/0.5 device that emptied the stretch capacitor set the falling level by its own threshold, and the hysteresis fell to 3 mV at ff, 125 C, 1.62 V. It now copies the second stage, and the capacitor is emptied only once the detector has switched.
+
+## Replica tail switch
+
+Figures come from benches/replica_switch.sp (`signoff sim signoff/niktailcal.toml replica_switch`, core at code 22.5, four lane loads) unless another bench is named.
+
+**Driver kick.** Ramp currents mirrored straight from iin and vcopy kicked those lines at every edge of rep_en and moved the lanes by 1.5% for 20 ns (tt). The driver now runs from its own PMOS and NMOS diode pair, fed by a 1/150 copy of the input unit.
+
+**Channel charge at turn-on.** With a 1 us linear gate ramp the lanes moved 0.83% at tt as the replica turned on: iin moved 0.54 mV and vbnc 13.6 mV, from the gate charge of the replica's cascode and mirror units as they left triode. A separate vbnc copy for the replica's cascodes took vbnc's step to 1.3 mV, a MOS capacitor on iin that a node driven from the switch gate pulls down takes back most of the mirror units' charge (0.24%), and a 1.2 us ramp gave 0.195% at tt but 0.330% at ss_cold, where the cancellation falls short. A ramp four times slower meets the row but leaves the replica short of full current 2.3 us after rep_en, while the power-up search fires its first decision about 1 us after the power-on reset ends. The switch driver therefore has two pull-up sources: the fast one joins only while done is low (the power-up search), and a background pass, with done high, turns the replica on at about a quarter of the rate. The logic's pass wait went from 30 to 120 cycles to cover the slow turn-on.
+
+**Turn-off.** Nothing waits for the replica to turn off, so the pull-down runs at 0.02 uA and the switch gate falls in about 4 us, which held the lanes within 0.1%. The powerup deck stops 11 us after the supply ramp, so that its supply-current window follows the turn-off.
+
+**A cancellation capacitor on the replica tail.** Taking the cancellation from itail_rep instead of the switch gate mistimed it and moved the lanes 2.1%.
+
+## Supply dips
+
+**Step in a B source.** A `u()` of time in a B source that timed the dips stopped the dip deck with "timestep too small". A PWL window replaces it.
+
+**The at-trip dip.** The trip sampled on the dip deck's 0.25 V/us fall reads 37 to 47 mV below the static trip of the por bench, so the dip that ends 20 mV above the sampled trip resets the logic at every corner. It ends in a clean search each time, which the row allows.
+
+## Search logic, background pass
+
+Figures come from the logic bench (`signoff sim signoff/niktailcal.toml logic`) on the RTL of the commit named, or from the whole-circuit benches named.
+
+**Stub rejected by the flow's reader.** `always_ff @(posedge clk or negedge ready or negedge por_n)` with `if (!ready || !por_n)` failed in yosys-slang ("condition cannot be matched to any signal from the event list"). The synchroniser now has one combined clear, `ready && por_n`.
+
+**Stimuli on a clock edge.** Dropping ready or por_n on a falling edge raced the bench's falling-edge checks, which saw the input change before the RTL's asynchronous clear acted, and gave about 1955 false failures of "busy low while ready is low". Stimuli now change away from clock edges.
+
+**Step cap and the end of a pass on one edge.** A pass from restored code 0 to a target of 58.5 LSB at an offset of -5/4 LSB needs 129 steps. It takes its 128th step and turns the replica off on the same edge. The bench's step check now accepts a step on the edge that ends a pass.
+
+**No rounding ties.** With equal and opposite offsets in the bench's comparator model, the two flip codes of a pass always summed to an odd number, so a pass that rounded its mean down was caught only by the pass model. A skew between the swap states in the comparator model now makes ties.
+
+**Wait after ready.** With the replica enabled from the end of the power-on reset, the wait after ready went from 30 cycles to 12. The settle bench at ss_cold (`signoff sim signoff/niktailcal.toml settle --corner ss_cold`, extracted trim_dac and replica, commit 45d0155 with the first power-on reset and switch) then gave 0.182 mV of settling error at the first decision, against the 0.1 mV aim. At 16 cycles it gives 0.058 mV, and done rises 82 cycles after ready.
+
+**Benches that ended before done.** The two flops on the comparator's output take a search bit from 3 to 5 cycles, so done rose at 5.13 us at tt on the 1 us ramp, after the iip3 deck's tones had started at 5 us, and the model bench read no code. The whole-circuit decks (iip3, linereg, drift, settle) now start their records 2 us later.
+
+## Flow
+
+**Power from an RTL VCD.** OpenSTA's read_vcd matched only 26 of the 2114 pins of the routed block to the RTL VCD, mostly ports, and the rest took the default activity (249 uW). `set_power_activity -density` counts per library time unit, so rates per second read 51.8 mW. logic/flow/activity.py now gives each register, matched by instance name, its toggle rate per clock period from the RTL run.

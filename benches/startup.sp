@@ -19,10 +19,10 @@ niktailcal reference start-up from zero, with the DAC and mirror as its load
 .csparam ifloor=11u
 
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
-Xref vdd 0 vbp vbpc ready bias_ref
+Xref vdd 0 vbp vbpc ready por_n bias_ref
 Xdac vdd 0 vbp vbpc 0 0 0 0 0 vdd 0 iout trim_dac
 Vsense iout iin 0
-Xmirror vdd 0 iin t0 t1 t2 t3 trep dist_mirror
+Xmirror vdd 0 iin vdd t0 t1 t2 t3 trep dist_mirror
 Vtail0 t0 0 0.45
 Vtail1 t1 0 0.45
 Vtail2 t2 0 0.45

@@ -1,5 +1,5 @@
 * cascoded NMOS distribution mirror, gain 5 to the four lanes and 4 to the replica
-.subckt dist_mirror vdd vss iin itail0 itail1 itail2 itail3 itail_rep
+.subckt dist_mirror vdd vss iin rep_en itail0 itail1 itail2 itail3 itail_rep
 
 * Mirror units are 8/1 so that vdsat stays near 0.12 V for the 0.30 V compliance at
 * ss_cold, and four of them per output keep sigma(I) under 1%. A longer L matches
@@ -64,14 +64,32 @@ XMC35 itail3 vbnc x3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=3
 XMB35 x3 iin vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * itail_rep, four units
-XMCR1 itail_rep vbnc xR vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMCR2 itail_rep vbnc xR vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMCR3 itail_rep vbnc xR vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMCR4 itail_rep vbnc xR vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMCR1 rep_drain vbnc xR vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMCR2 rep_drain vbnc xR vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMCR3 rep_drain vbnc xR vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMCR4 rep_drain vbnc xR vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMBR1 xR iin vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBR2 xR iin vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBR3 xR iin vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBR4 xR iin vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* replica tail switch
+* The switch sits above the replica's cascodes, so the mirror and cascode gates see only the
+* replica branch's drain swinging, and its gate ramps over about 1 us each way so that the
+* charge it moves into iin and the undecoupled vbnc comes out as tens of nA.
+* W/L = 80, about 20 mV at ss_cold and 1.62 V
+XMSW1 itail_rep rep_gate rep_drain vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMSW2 itail_rep rep_gate rep_drain vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* current-starved gate driver
+* Both ramp currents are copies of the mirror's own bias, about 0.4 uA at tt: the pull-up
+* from the vcopy diodes, the pull-down from the input unit.
+XMEN rep_en_n rep_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMEP rep_en_n rep_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMRP rep_up vcopy vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMRU rep_gate rep_en_n rep_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMRD rep_gate rep_en_n rep_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRN rep_down iin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * cascode bias
 * vbnc follows the held code, not the reference. The code runs from 6.5 to 51.5 over the

@@ -5,9 +5,9 @@
 + code0 code1 code2 code3 code4 code5 half
 
 * reference, DAC, mirror
-Xref vdd vss vbp vbpc ready bias_ref
+Xref vdd vss vbp vbpc ready por_n bias_ref
 Xdac vdd vss vbp vbpc code0 code1 code2 code3 code4 code5 half iout trim_dac
-Xmirror vdd vss iout itail0 itail1 itail2 itail3 itail_rep dist_mirror
+Xmirror vdd vss iout rep_en itail0 itail1 itail2 itail3 itail_rep dist_mirror
 
 * replica and comparator
 Xreplica vdd vss vcalp vcaln swap itail_rep inp inn replica
@@ -33,13 +33,14 @@ Xbuf_d5 d5_l vss vss vdd vdd code5 sky130_fd_sc_hd__buf_2
 Xbuf_dh dh_l vss vss vdd vdd half sky130_fd_sc_hd__buf_2
 Xbuf_swap swap_l vss vss vdd vdd swap sky130_fd_sc_hd__buf_2
 
-* comparator and ready to the logic; outn gets the same load as outp
+* replica tail enable from the logic
+Xbuf_repen repen_l vss vss vdd vdd rep_en sky130_fd_sc_hd__buf_1
+
+* comparator, ready and power-on reset to the logic; outn gets the same load as outp
 Xbuf_cmp outp vss vss vdd vdd cmp_l sky130_fd_sc_hd__buf_1
 Xbuf_cmpn outn vss vss vdd vdd cmpn_unused sky130_fd_sc_hd__buf_1
 Xbuf_ready ready vss vss vdd vdd ready_l sky130_fd_sc_hd__buf_1
-* interface stub until bias_ref has its power-on reset and dist_mirror its replica switch
-Xbuf_por ready vss vss vdd vdd por_l sky130_fd_sc_hd__buf_1
-Crepen repen_l vss 2f
+Xbuf_por por_n vss vss vdd vdd por_l sky130_fd_sc_hd__buf_1
 .ends niktailcal_core
 
 

@@ -1,8 +1,9 @@
-// Power-up search of the tail-current trim code.
-// After ready has been high for 30 cycles, we run a binary search from the MSB at three
-// cycles a bit, firing the comparator on the third. A second search follows with the
-// replica swapped and the comparator's answer inverted, and the rounded mean of the two
-// codes is held in half-LSB steps on d and dh. done then rises and the comparator stays idle.
+// Search logic of the tail-current trim code.
+// After the power-on reset and the first rise of ready, we either restore the host's code (load)
+// or run two binary searches, the second with the replica swapped, and hold the rounded mean of
+// their codes in half-LSB steps on d and dh. From then on a temperature alarm, or ready returning
+// after a dip, starts a background pass that walks the held code one half-LSB a step to the flip
+// of each swap state and holds the rounded mean of the two flip codes.
 module sar_ctrl (
     input  logic       clk,
     input  logic       por_n,
@@ -22,112 +23,195 @@ module sar_ctrl (
     output logic       range_err
 );
 
-  // interface stub: talarm is not served yet
-  wire unused_talarm = talarm;
-  assign rep_en = !done;
-  assign busy = !done;
-  assign range_err = 1'b0;
-
-  localparam logic [4:0] SettleCycles = 5'd30;
+  // The replica is powered from reset, so the wait after ready only covers the reference and
+  // the DAC. The pass wait covers the replica switch's 1 us ramp and the replica's settling.
+  localparam logic [4:0] ReadyWaitCycles = 5'd12;
+  localparam logic [4:0] PassWaitCycles = 5'd30;
   localparam logic [4:0] SwapCycles = 5'd4;
 
-  typedef enum logic [2:0] {
-    Idle,
-    Settle,
+  // A decision takes five cycles: the code stands for two and a half, the comparator fires in
+  // the low half of phase 2, and its answer passes two flops before the code moves at the end
+  // of phase 4.
+  localparam logic [2:0] FirePhase = 3'd2;
+  localparam logic [2:0] LastPhase = 3'd4;
+
+  typedef enum logic [3:0] {
+    Start,
+    Restart,
+    Wait,
     Search,
-    Swap,
-    Hold
+    SearchSwap,
+    Held,
+    PassWait,
+    PassWalk,
+    PassSwap,
+    PassMean
   } state_t;
 
   state_t     state;
   logic [1:0] ready_sync;
+  logic [1:0] cmp_sync;
+  logic [1:0] alarm_sync;
+  logic       alarm_set;
+  logic       alarm_ack;
   logic [4:0] count;
-  logic [1:0] phase;
+  logic [2:0] phase;
   logic [2:0] bit_index;
-  logic [5:0] trial;
-  logic [5:0] first_code;
-  logic [6:0] sum_rounded;
+  logic [6:0] first_flip;
+  logic [6:0] steps;
+  logic       walk_up;
+  logic       first_decision;
+  logic       cmp_en_q;
+  logic       rep_q;
+  logic       busy_q;
 
   // ready comes from the analog reference: two flops before use
-  always_ff @(posedge clk or negedge ready or negedge por_n) begin
-    if (!ready || !por_n) ready_sync <= 2'b00;
+  wire ready_clear_n = ready && por_n;
+
+  always_ff @(posedge clk or negedge ready_clear_n) begin
+    if (!ready_clear_n) ready_sync <= 2'b00;
     else ready_sync <= {ready_sync[0], 1'b1};
   end
 
-  wire reset_n = ready_sync[1];
+  wire ready_ok = ready_sync[1];
 
-  // cmp is read only on the edge after the gated comparator clock has fired
-  wire above = swap ? !cmp : cmp;
-  wire [5:0] kept = above ? (trial & ~(6'd1 << bit_index)) : trial;
+  // Alarm request. Each rising edge of talarm loads the inverse of the acknowledge, so an edge
+  // while a request is pending changes nothing and an edge just after the acknowledge raises a
+  // new request. No edge is lost, and two edges never cancel.
+  always_ff @(posedge talarm or negedge por_n) begin
+    if (!por_n) alarm_set <= 1'b0;
+    else alarm_set <= !alarm_ack;
+  end
 
-  assign sum_rounded = {1'b0, first_code} + {1'b0, kept} + 7'd1;
+  always_ff @(posedge clk or negedge por_n) begin
+    if (!por_n) begin
+      alarm_sync <= 2'b00;
+      cmp_sync   <= 2'b00;
+    end else begin
+      alarm_sync <= {alarm_sync[0], alarm_set};
+      cmp_sync   <= {cmp_sync[0], cmp};
+    end
+  end
 
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) begin
-      state      <= Idle;
-      count      <= '0;
-      phase      <= '0;
-      bit_index  <= '0;
-      trial      <= '0;
-      first_code <= '0;
-      d          <= '0;
-      dh         <= 1'b0;
-      swap       <= 1'b0;
-      cmp_en     <= 1'b0;
-      done       <= 1'b0;
+  wire pending = alarm_sync[1] != alarm_ack;
+
+  // Decisions, from the second comparator flop only
+  wire       above = swap ? !cmp_sync[1] : cmp_sync[1];
+  wire       below = !above;
+  wire [5:0] kept = above ? (d & ~(6'd1 << bit_index)) : d;
+  wire [6:0] sum_rounded = {1'b0, first_flip[5:0]} + {1'b0, kept} + 7'd1;
+  wire       search_rail = first_flip[5:0] == 6'd0 || first_flip[5:0] == 6'd63 ||
+                           kept == 6'd0 || kept == 6'd63;
+
+  // Pass walk on the half-LSB code
+  wire [6:0] code = {d, dh};
+  wire       step_up = first_decision ? below : walk_up;
+  wire       moving = first_decision || (walk_up == below);
+  wire       at_rail = step_up ? code == 7'd127 : code == 7'd0;
+  wire [6:0] stepped = step_up ? code + 7'd1 : code - 7'd1;
+  wire [6:0] flip = walk_up ? code - 7'd1 : code;
+
+  // Rounded mean of the flips. Each flip f stands for a crossing at f + 1/2, so the mean is
+  // (f1 + f2 + 1) / 2 and a tie (f1 + f2 even) is rounded up by a quarter LSB.
+  wire [7:0] flip_sum = {1'b0, first_flip} + {1'b0, flip} + 8'd2;
+  wire [6:0] mean = 7'(flip_sum >> 1);
+  wire [6:0] toward_mean = code < first_flip ? code + 7'd1 : code - 7'd1;
+
+  assign cmp_en = cmp_en_q && ready_ok;
+  assign rep_en = ready_ok ? rep_q : !done;
+  assign busy = busy_q || (alarm_set != alarm_ack) || (done && !ready_ok);
+
+  always_ff @(posedge clk or negedge por_n) begin
+    if (!por_n) begin
+      state          <= Start;
+      count          <= '0;
+      phase          <= '0;
+      bit_index      <= '0;
+      first_flip     <= '0;
+      steps          <= '0;
+      walk_up        <= 1'b0;
+      first_decision <= 1'b0;
+      alarm_ack      <= 1'b0;
+      d              <= '0;
+      dh             <= 1'b0;
+      swap           <= 1'b0;
+      cmp_en_q       <= 1'b0;
+      rep_q          <= 1'b1;
+      busy_q         <= 1'b1;
+      done           <= 1'b0;
+      range_err      <= 1'b0;
+    end else if (!ready_ok) begin
+      // Dip: the code stays, and a pass or the power-up wait follows when ready returns
+      cmp_en_q <= 1'b0;
+      swap     <= 1'b0;
+      count    <= '0;
+      phase    <= '0;
+      rep_q    <= 1'b1;
+      busy_q   <= 1'b1;
+      if (done) state <= PassWait;
+      else if (state != Start) state <= Restart;
     end else begin
       case (state)
-        Idle: begin
-          if (load) begin
-            state <= Hold;
-            d     <= code_in;
-            dh    <= half_in;
-            done  <= 1'b1;
-          end else
-          state <= Settle;
+        Start, Restart: begin
           count <= '0;
-          trial <= 6'b100000;
-          d     <= 6'b100000;
+          if (load && state == Start) begin
+            d    <= code_in;
+            dh   <= half_in;
+            done <= 1'b1;
+            if (pending) state <= PassWait;
+            else begin
+              state  <= Held;
+              rep_q  <= 1'b0;
+              busy_q <= 1'b0;
+            end
+          end else begin
+            state <= Wait;
+            d     <= 6'b100000;
+            dh    <= 1'b0;
+          end
         end
 
-        Settle: begin
-          if (count == SettleCycles - 5'd2) begin
+        // Start or Restart takes the first cycle of the wait
+        Wait: begin
+          count <= count + 1'b1;
+          if (count == ReadyWaitCycles - 5'd2) begin
             state     <= Search;
             phase     <= '0;
             bit_index <= 3'd5;
           end
-          count <= count + 1'b1;
         end
 
         Search: begin
-          phase  <= phase + 1'b1;
-          cmp_en <= (phase == 2'd1);
-          if (phase == 2'd2) begin
+          phase    <= phase + 1'b1;
+          cmp_en_q <= phase == FirePhase - 3'd1;
+          if (phase == LastPhase) begin
             phase <= '0;
-            if (bit_index == 3'd0) begin
-              if (!swap) begin
-                first_code <= kept;
-                state      <= Swap;
-                count      <= '0;
-                swap       <= 1'b1;
-                trial      <= 6'b100000;
-                d          <= 6'b100000;
-              end else begin
-                state <= Hold;
-                swap  <= 1'b0;
-                d     <= sum_rounded[6:1];
-                dh    <= sum_rounded[0];
-                done  <= 1'b1;
-              end
-            end else begin
+            if (bit_index != 3'd0) begin
               bit_index <= bit_index - 1'b1;
-              trial     <= kept | (6'd1 << (bit_index - 1'b1));
               d         <= kept | (6'd1 << (bit_index - 1'b1));
+            end else if (!swap) begin
+              first_flip <= {1'b0, kept};
+              state      <= SearchSwap;
+              count      <= '0;
+              swap       <= 1'b1;
+              d          <= 6'b100000;
+            end else begin
+              {d, dh}   <= sum_rounded;
+              done      <= 1'b1;
+              range_err <= search_rail;
+              swap      <= 1'b0;
+              count     <= '0;
+              if (pending) state <= PassWait;
+              else begin
+                state  <= Held;
+                rep_q  <= 1'b0;
+                busy_q <= 1'b0;
+              end
             end
           end
         end
 
-        Swap: begin
+        SearchSwap: begin
           count <= count + 1'b1;
           if (count == SwapCycles - 5'd1) begin
             state     <= Search;
@@ -136,11 +220,113 @@ module sar_ctrl (
           end
         end
 
-        Hold: begin
-          cmp_en <= 1'b0;
+        Held: begin
+          count <= '0;
+          if (pending) begin
+            state  <= PassWait;
+            rep_q  <= 1'b1;
+            busy_q <= 1'b1;
+          end
         end
 
-        default: state <= Idle;
+        // The acknowledge follows busy_q by one cycle, so busy cannot glitch low between them
+        PassWait: begin
+          count <= count + 1'b1;
+          if (count == 5'd0) begin
+            alarm_ack <= alarm_sync[1];
+            steps     <= '0;
+          end
+          if (count == PassWaitCycles - 5'd1) begin
+            state          <= PassWalk;
+            phase          <= '0;
+            first_decision <= 1'b1;
+          end
+        end
+
+        PassWalk: begin
+          phase    <= phase + 1'b1;
+          cmp_en_q <= phase == FirePhase - 3'd1;
+          if (phase == LastPhase) begin
+            phase          <= '0;
+            first_decision <= 1'b0;
+            if (first_decision) walk_up <= below;
+            if (moving) begin
+              if (at_rail) begin
+                range_err <= 1'b1;
+                swap      <= 1'b0;
+                count     <= '0;
+                if (pending) state <= PassWait;
+                else begin
+                  state  <= Held;
+                  rep_q  <= 1'b0;
+                  busy_q <= 1'b0;
+                end
+              end else begin
+                {d, dh} <= stepped;
+                steps   <= steps + 1'b1;
+                if (steps == 7'd127) begin
+                  range_err <= 1'b1;
+                  swap      <= 1'b0;
+                  count     <= '0;
+                  if (pending) state <= PassWait;
+                  else begin
+                    state  <= Held;
+                    rep_q  <= 1'b0;
+                    busy_q <= 1'b0;
+                  end
+                end
+              end
+            end else if (!swap) begin
+              first_flip <= flip;
+              swap       <= 1'b1;
+              state      <= PassSwap;
+              count      <= '0;
+            end else begin
+              first_flip <= mean;
+              swap       <= 1'b0;
+              state      <= PassMean;
+            end
+          end
+        end
+
+        PassSwap: begin
+          count <= count + 1'b1;
+          if (count == SwapCycles - 5'd1) begin
+            state          <= PassWalk;
+            phase          <= '0;
+            first_decision <= 1'b1;
+          end
+        end
+
+        // Walk to the mean at the pass's step period, without decisions
+        PassMean: begin
+          phase <= phase == LastPhase ? '0 : phase + 1'b1;
+          if (code == first_flip) begin
+            range_err <= 1'b0;
+            count     <= '0;
+            if (pending) state <= PassWait;
+            else begin
+              state  <= Held;
+              rep_q  <= 1'b0;
+              busy_q <= 1'b0;
+            end
+          end else if (phase == LastPhase) begin
+            {d, dh} <= toward_mean;
+            steps   <= steps + 1'b1;
+            if (steps == 7'd127) begin
+              range_err <= 1'b1;
+              count     <= '0;
+              if (pending) state <= PassWait;
+              else begin
+                state  <= Held;
+                rep_q  <= 1'b0;
+                busy_q <= 1'b0;
+              end
+            end
+          end
+        end
+
+        default: state <= Start;
       endcase
     end
   end

@@ -24,10 +24,10 @@ Rb5 b5 d5 1k
 Rbh bh dh 1k
 Rswap swap 0 1k
 
-Xref vdd 0 vbp vbpc ready bias_ref
+Xref vdd 0 vbp vbpc ready por_n bias_ref
 Xdac vdd 0 vbp vbpc d0 d1 d2 d3 d4 d5 dh iout trim_dac
 Vdac iout iin 0
-Xmirror vdd 0 iin itail0 itail1 itail2 itail3 itail_rep dist_mirror
+Xmirror vdd 0 iin vdd itail0 itail1 itail2 itail3 itail_rep dist_mirror
 
 * lane loads and the replica, as in the whole circuit
 Vs0 itail0 t0 0

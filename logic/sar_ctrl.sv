@@ -282,6 +282,7 @@ module sar_ctrl (
               state      <= PassSwap;
               count      <= '0;
             end else begin
+              // first_flip holds the mean from here
               first_flip <= mean;
               swap       <= 1'b0;
               state      <= PassMean;

@@ -131,6 +131,34 @@ def plot_calibration(run, path):
     save(figure, path)
 
 
+def plot_recal_pass(run, path):
+    record = read_table(os.path.join(run, "spec", "recal", "ss_cold", "pass.txt"))
+    time_us = record["time"] * 1e6
+    replica_on = record["rep_en"] > 0.5
+    burst = record["burst"] > 0.5
+    turned_on = np.flatnonzero(~replica_on[:-1] & replica_on[1:])
+    if not turned_on.size or not burst.any():
+        raise MissingRecord("recal pass record: no pass or no second burst")
+    # the replica is on during the power-up too, so the pass is its last turn-on
+    start = time_us[turned_on[-1]] - 0.5
+    stop = time_us[burst][0]
+    shown = (time_us >= start) & (time_us <= stop)
+
+    figure, (code_axes, lane_axes) = plt.subplots(2, 1, figsize=(6.0, 4.6), sharex=True)
+    code_axes.step(time_us[shown], record["code"][shown], where="post", linewidth=0.8)
+    code_axes.fill_between(time_us[shown], 0, 1, where=replica_on[shown], color="0.85",
+                           transform=code_axes.get_xaxis_transform(), label="rep_en high")
+    code_axes.set_ylabel("held code (LSB)")
+    code_axes.legend(fontsize=8, loc="upper right")
+    for lane in range(4):
+        lane_axes.plot(time_us[shown], record[f"lane{lane}"][shown] * 1e6, linewidth=0.7, label=f"lane {lane}")
+    lane_axes.set_ylabel("lane tail current (uA)")
+    lane_axes.set_xlabel("time (us), ss_cold, code held at 27 C, pass on talarm")
+    lane_axes.legend(fontsize=8, loc="upper right", ncol=2)
+    code_axes.set_xlim(start, stop)
+    save(figure, path)
+
+
 def plot_yield(table, path):
     if not os.path.isfile(table):
         raise MissingRecord(f"{table}: missing, run make yield")
@@ -168,6 +196,7 @@ def main(argv=None):
         plot_iip3(rows, os.path.join(args.out, "iip3_corners.png"))
         plot_codes(args.run, os.path.join(args.out, "held_code.png"))
         plot_calibration(args.run, os.path.join(args.out, "calibration.png"))
+        plot_recal_pass(args.run, os.path.join(args.out, "recal_pass.png"))
         plot_yield(args.yield_table, os.path.join(args.out, "yield_histogram.png"))
     except MissingRecord as error:
         print(f"plots: {error}", file=sys.stderr)

@@ -99,8 +99,11 @@ def read_record(path):
 
 
 def lane_iip3(path, f1, f2, start, length, lanes, level_dbm=None):
+    """IIP3 of each lane over [start, start + length); start None puts the window at the record's end."""
     names, data = read_record(path)
     time = data[:, 0]
+    if start is None:
+        start = time[-1] - length
     results = []
     for lane in range(lanes):
         columns = []
@@ -120,20 +123,25 @@ def main(argv=None):
     parser.add_argument("record")
     parser.add_argument("--f1", type=float, default=10e6)
     parser.add_argument("--f2", type=float, default=11e6)
-    parser.add_argument("--start", type=float, required=True, help="record start, s")
+    placement = parser.add_mutually_exclusive_group(required=True)
+    placement.add_argument("--start", type=float, help="record start, s")
+    placement.add_argument("--at-end", action="store_true", help="window ends with the record")
     parser.add_argument("--length", type=float, default=1e-6, help="record length, s")
     parser.add_argument("--lanes", type=int, default=4)
     parser.add_argument("--level-dbm", type=float, help="tone level the bench applies, dBm")
+    parser.add_argument("--name", default="iip3_dbm", help="name of the printed figure")
     args = parser.parse_args(argv)
+    if not args.name.isidentifier():
+        parser.error(f"--name {args.name!r} is not a figure name")
     try:
         results = lane_iip3(
-            args.record, args.f1, args.f2, args.start, args.length, args.lanes, args.level_dbm
+            args.record, args.f1, args.f2, None if args.at_end else args.start, args.length, args.lanes, args.level_dbm
         )
     except RecordError as error:
         print(f"iip3: {error}", file=sys.stderr)
         return 1
     for value in results:
-        print(f"iip3_dbm = {value:.4f}")
+        print(f"{args.name} = {value:.4f}")
     return 0
 
 

@@ -153,3 +153,45 @@ def test_command_exits_non_zero_with_message(case):
     assert result.returncode != 0
     assert result.stderr.startswith("iip3: ")
     assert "iip3_dbm" not in result.stdout
+
+
+def test_cli_prints_under_the_given_name(tmp_path, capsys):
+    vin = two_tone(tone_amplitude_dbm(-10))
+    record = tmp_path / "record.txt"
+    write_record(record, TIME, [(vin, square_law_pair(vin))])
+    assert main([str(record), "--start", "0", "--lanes", "1", "--name", "iip3_frozen_dbm"]) == 0
+    name, value = capsys.readouterr().out.strip().split(" = ")
+    assert name == "iip3_frozen_dbm"
+    assert float(value) == pytest.approx(1.86, abs=0.02)
+
+
+def test_cli_refuses_a_name_that_is_no_figure(tmp_path):
+    record = tmp_path / "record.txt"
+    write_record(record, TIME, [(two_tone(0.01), two_tone(0.01))])
+    with pytest.raises(SystemExit):
+        main([str(record), "--start", "0", "--lanes", "1", "--name", "iip3 dbm"])
+
+
+@pytest.mark.parametrize("late_vov", [0.2, 0.18])
+def test_window_at_the_end_of_the_record(tmp_path, late_vov):
+    early_vov = 0.38 - late_vov
+    time = np.arange(5000) * 0.5e-9
+    vin = tone_amplitude_dbm(-10) * (
+        np.cos(2 * math.pi * F1 * time) + np.cos(2 * math.pi * F2 * time + 0.7)
+    )
+    vout = np.where(time < 1.5e-6, square_law_pair(vin, early_vov), square_law_pair(vin, late_vov))
+    record = tmp_path / "record.txt"
+    write_record(record, time, [(vin, vout)])
+    (at_end,) = lane_iip3(record, F1, F2, None, 1e-6, 1)
+    (late,) = lane_iip3(record, F1, F2, time[-1] - 1e-6, 1e-6, 1)
+    (early,) = lane_iip3(record, F1, F2, 0.0, 1e-6, 1)
+    assert at_end == pytest.approx(late, abs=1e-6)
+    assert abs(at_end - early) > 0.5
+
+
+def test_window_at_the_end_of_a_short_record_fails(tmp_path):
+    vin = two_tone(0.01)
+    record = tmp_path / "record.txt"
+    write_record(record, TIME[:1000], [(vin[:1000], vin[:1000])])
+    with pytest.raises(RecordError, match="short of the window"):
+        lane_iip3(record, F1, F2, None, 1e-6, 1)

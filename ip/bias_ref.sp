@@ -182,11 +182,11 @@ XMIYN ready ready_n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.
 XMIYP ready ready_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * power-on reset
-* The reference is off below about 1.3 V at ss_cold, so the detector works from vdd
-* alone with NMOS and res_high_po. The tap sits at 0.768 vdd and the 0.42/16 stack
-* trips where its current meets the 1.8 Mohm pull-up, about 0.8 V of gate. That is
-* close enough to the stack zero-TC point that the trip moves little with temperature,
-* and the resistor ratio adds no process spread.
+* The reference cannot run near the trip (the PMOS threshold alone is 1.15 V at
+* ss_cold), so the detector works from vdd alone with NMOS and res_high_po. The tap
+* sits at 0.768 vdd, and the 0.42/16 stack trips where its current meets the 1.8 Mohm
+* pull-up, at about 0.8 V of gate. That is close enough to the stack zero-TC point that
+* the trip moves little with temperature, and the resistor ratio adds no process spread.
 XRT1 vdd por_tap vss sky130_fd_pr__res_high_po w=0.35 l=418
 XRT2 por_tap vss vss sky130_fd_pr__res_high_po w=0.35 l=1382
 XRT3 vdd por_low vss sky130_fd_pr__res_high_po w=0.35 l=1800
@@ -203,11 +203,13 @@ XRT4 vdd por_ok vss sky130_fd_pr__res_high_po w=0.35 l=500
 XMTG por_ok por_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * reset stretch
-* por_low empties the hold capacitor at once, so a dip of any length below the trip
-* restarts the full delay. The capacitor charges through a plain resistor, because a
-* PMOS switch has no gate drive near the trip at ss_cold. MTD then draws about 2 uA,
-* but only below the trip.
-XMTD por_hold por_low vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MTD and XRT5 copy MTG and XRT4, so the hold capacitor starts charging exactly when
+* por_ok rises and is emptied when it falls. A wider MTD discharged ahead of the
+* detector and set the falling level by its own threshold. A dip of any length that
+* switches the detector empties the capacitor and restarts the whole delay. The
+* capacitor charges through a plain resistor, because a PMOS switch has no gate drive
+* near the trip at ss_cold.
+XMTD por_hold por_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRT5 vdd por_hold vss sky130_fd_pr__res_high_po w=0.35 l=500
 * 1.5 pF of gate, about 0.3 us of stretch at tt
 XMTK vss por_hold vss vss sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -216,7 +218,7 @@ XMTK vss por_hold vss vss sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=2
 XRT6 vdd por_hold_n vss sky130_fd_pr__res_high_po w=0.35 l=2000
 XMTI por_hold_n por_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * weak feedback PMOS snaps por_hold high once the first stage turns; MTD overrides it
-XMTF por_hold por_hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMTF por_hold por_hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMTON por_n por_hold_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMTOP por_n por_hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 

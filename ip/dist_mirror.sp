@@ -74,22 +74,31 @@ XMBR3 xR iin vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps
 XMBR4 xR iin vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * replica tail switch
-* The switch sits above the replica's cascodes, so the mirror and cascode gates see only the
-* replica branch's drain swinging, and its gate ramps over about 1 us each way so that the
-* charge it moves into iin and the undecoupled vbnc comes out as tens of nA.
-* W/L = 80, about 20 mV at ss_cold and 1.62 V
+* The switch sits above the replica's cascodes and its gate ramps, so the replica branch's
+* mirror and cascode devices leave triode slowly and their channel charge reaches iin and the
+* undecoupled vbnc as a small current rather than a kick.
+* W/L = 80 in two devices: 7 mV of drop at ss_cold and 1.62 V
 XMSW1 itail_rep rep_gate rep_drain vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMSW2 itail_rep rep_gate rep_drain vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * current-starved gate driver
-* Both ramp currents are copies of the mirror's own bias, about 0.4 uA at tt: the pull-up
-* from the vcopy diodes, the pull-down from the input unit.
+* The ramp currents come from a local PMOS and NMOS diode pair fed by a small copy of iin.
+* Sources mirrored straight from iin and vcopy kicked those lines at every edge and moved the
+* lanes by 1.5% for 20 ns.
 XMEN rep_en_n rep_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMEP rep_en_n rep_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMRP rep_up vcopy vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMRU rep_gate rep_en_n rep_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* about 0.14 uA at tt, 1/150 of the input unit
+XMRM rep_bias_p iin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRQ rep_bias_p rep_bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRK rep_bias_n rep_bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRL rep_bias_n rep_bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pull-up at the full 0.14 uA: 0.9 us from 10 to 90% at tt, inside the logic's 1.5 us pass wait
+XMRP rep_up rep_bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRU rep_gate rep_en_n rep_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRD rep_gate rep_en_n rep_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRN rep_down iin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pull-down at an eighth of that, 3.7 us at tt: nothing waits for the replica to turn off,
+* and the slow ramp holds the lanes within 0.2%
+XMRN rep_down rep_bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * cascode bias
 * vbnc follows the held code, not the reference. The code runs from 6.5 to 51.5 over the

@@ -25,7 +25,7 @@ module sar_ctrl (
 
   // The replica is powered from reset, so the wait after ready only covers the reference and
   // the DAC. The pass wait covers the replica switch's 1 us ramp and the replica's settling.
-  localparam logic [4:0] ReadyWaitCycles = 5'd12;
+  localparam logic [4:0] ReadyWaitCycles = 5'd16;
   localparam logic [4:0] PassWaitCycles = 5'd30;
   localparam logic [4:0] SwapCycles = 5'd4;
 

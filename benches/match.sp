@@ -27,7 +27,7 @@ Xlane2 vddl 0 vcm vcm vcm t2 out2p out2n lane_ctle
 Xlane3 vddl 0 vcm vcm vcm t3 out3p out3n lane_ctle
 
 * Stop triggers: done_seen rises with done and is disarmed once held_end is set, and
-* held_over ends the run 2 us after done, when the replica tail has ramped off.
+* held_over ends the run 5.5 us after done, when the replica tail has turned off.
 Vheld_end held_end 0 1
 Bdone_seen done_seen 0 v = u(v(held_end) - 1m) * u(v(done) - {0.5*vdd})
 Bheld_over held_over 0 v = u(time - v(held_end))
@@ -39,9 +39,9 @@ save v(done) v(done_seen) v(held_over) v(code0) v(code1) v(code2) v(code3) v(cod
 + i(Vs0) i(Vs1) i(Vs2) i(Vs3)
 stop when v(done_seen) gt 0.5
 stop when v(held_over) gt 0.5
-tran 1n 8u 0 5n
+tran 1n 14u 0 5n
 let tdone = time[length(time) - 1]
-let tstop = tdone + 2u
+let tstop = tdone + 5.5u
 alter Vheld_end dc = $&tstop
 resume
 
@@ -66,7 +66,7 @@ foreach value $&i0 $&i1 $&i2 $&i3
     let worst = distance
   end
 end
-if tdone lt 6u
+if tdone lt 7u
   echo "code = $&code"
   echo "mismatch_pct = $&worst"
 else

@@ -12,8 +12,8 @@ niktailcal background recalibration: code held at 27 C, restored at the corner, 
 .param tone=0.1414
 .param f1=10e6 f2=11e6
 .param tload=2.4u
-.param tfrozen=2.5u
-.param talarm=4.1u
+.param tfrozen=4.5u
+.param talarm=6.5u
 .csparam vsupply={vdd}
 .csparam tfrozen={tfrozen}
 .csparam alarm_at={talarm}
@@ -188,15 +188,15 @@ save v(done) v(busy) v(range_err) v(code0) v(code1) v(code2) v(code3) v(code4) v
 * takes a third less CPU time over the pass.
 stop when v(pass_over) gt 0.5
 stop when v(record_over) gt 0.5
-tran 0.25n 60u 0 2n
+tran 0.25n 70u 0 2n
 
-* The replica ramps off over about 1 us after busy falls; the second burst waits 2 us.
+* The replica takes about 4 us to turn off after busy falls; the second burst waits 5 us.
 let tend_pass = time[length(time) - 1]
-let tburst = tend_pass + 2u
+let tburst = tend_pass + 5u
 let tstop = tburst + 1.5u
 alter Vburst dc = $&tburst
 alter Vrecord_end dc = $&tstop
-if tend_pass lt 59u
+if tend_pass lt 69u
   resume
 end
 

@@ -17,12 +17,12 @@ niktailcal supply dips after calibration: clock running, clock stopped, below th
 * follows B runs, and a dip whose bottom is 20 mV above the trip measured in C (D). Every dip falls in 1 us,
 * stays 1 us and rises in 1 us.
 .param tA=6.5u
-.param tB=15.5u
-.param tclkoff=15.01u
-.param tclkon=20.01u
-.param tC=20.5u
-.param tD=30u
-.param tstop=38.5u
+.param tB=22.5u
+.param tclkoff=22.01u
+.param tclkon=27.01u
+.param tC=27.5u
+.param tD=37u
+.param tstop=45.5u
 .param vdip=1.30
 .param vdeep=0.80
 * D's bottom sits this far above the trip sampled in C, which reads about 45 mV below the

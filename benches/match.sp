@@ -27,7 +27,9 @@ Xlane2 vddl 0 vcm vcm vcm t2 out2p out2n lane_ctle
 Xlane3 vddl 0 vcm vcm vcm t3 out3p out3n lane_ctle
 
 * Stop triggers: done_seen rises with done and is disarmed once held_end is set, and
-* held_over ends the run 5.5 us after done, when the replica tail has turned off.
+* held_over ends the run 1.5 us after done. The replica tail is still turning off then, which
+* moves every lane alike by less than 0.1% through the shared gate lines (replica_switch
+* bench), so the lanes' spread is read without waiting for the whole 4 us turn-off.
 Vheld_end held_end 0 1
 Bdone_seen done_seen 0 v = u(v(held_end) - 1m) * u(v(done) - {0.5*vdd})
 Bheld_over held_over 0 v = u(time - v(held_end))
@@ -41,7 +43,7 @@ stop when v(done_seen) gt 0.5
 stop when v(held_over) gt 0.5
 tran 1n 14u 0 5n
 let tdone = time[length(time) - 1]
-let tstop = tdone + 5.5u
+let tstop = tdone + 1.5u
 alter Vheld_end dc = $&tstop
 resume
 

@@ -276,3 +276,140 @@ The extraction moves nothing but one decision at ff_hot, where the closest decis
 more lane current, so that case reads higher. Wire resistance is not extracted, so these
 figures say nothing about a common resistance in the tap sections (R-1).
 
+
+Built core and background recalibration
+---------------------------------------
+
+The landed core (trim_dac and replica drawn) was read as a whole by one reviewer with no
+part in it, who ran four single-corner benches (the D-cases). The plan for the background
+recalibration and the supply dips was then reviewed by reading (the B-cases). Each case
+below has its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D-1
+     - A supply dip to 1.30 V cleared the code: ready fell at 1.35 V at ss_cold, and with the
+       clock stopped the lanes stayed at 13.2 uA instead of 115.4 uA. With the clock
+       running they swept through code 32 and the trial codes for 3.7 us.
+     - blocks the lanes after a dip
+     - A power-on reset in bias_ref alone clears the code. ready low freezes the logic and
+       keeps the code, and ready returning with a valid code starts a background pass.
+     - The dip bench (benches/dip.sp) with its project rows at every CI corner: a dip to 1.30 V
+       with the clock running and with it stopped keeps the code, and the lanes are back
+       within 10% 1 us after vdd returns above 1.62 V. CI run of commit fbccd48: the code
+       is unchanged at every corner in both cases, and the worst lane is 0.080% from its held
+       current (ss_cold, clock running).
+   * - D-2
+     - With the code held from a power-up at 27 C the lanes read -0.28 dBm at tt and -40 C
+       and -0.31 dBm at ss and -40 C; from 125 C, -1.77 dBm at ss and -40 C. Cooling after
+       calibration is the failing direction.
+     - blocks the temperature range in use
+     - A background pass on a temperature alarm (talarm), while the lanes carry data. The
+       datasheet states the failing direction.
+     - The recal bench (benches/recal.sp): a code held at 27 C is restored at the corner's
+       temperature and a pass runs on talarm. Its rows judge the after-pass IIP3, the code
+       against a fresh power-up, the pass time, the step and the switching peak at every CI
+       corner and over ten mismatch samples. CI run of commit fbccd48 (extracted trim_dac
+       and replica): with the code from 27 C frozen the lanes read -0.32 dBm at ss_cold and
+       the pass takes them to +2.07 dBm; the worst after-pass IIP3 is +1.92 dBm (ff_hot) and
+       +1.94 dBm over the samples, the code lies within 0.5 LSB of a fresh power-up's, the
+       longest pass takes 18.4 us (ss_cold, 46 steps).
+   * - D-3
+     - The noise and match benches ran code 32 at every corner, where the held codes are
+       22.5 (tt), 46.5 (ss_cold) and 8.5 (ff_hot).
+     - misstates two figures
+     - Both benches now hold the code that a search in the same deck holds.
+     - The noise and match benches search in the same deck and print the held code; the rows
+       noise (stretch) and output_match judge that code. CI run of commit fbccd48: noise 0.169% at
+       ss_cold (code 46.5), 0.182% at tt (22.5) and 0.198% at ff_hot (8.5), against 0.185%,
+       0.169% and 0.144% at code 32 before; output_match 1.77% worst over 30 samples, whose
+       searches held 21.5 to 25.
+   * - D-4
+     - With vdd off, vcalp and vcaln reach the p+ diffusions of the replica's PMOS swap
+       switches, whose n-well is vdd, and forward-bias into it through the 1 kohm sources.
+     - reliability, power sequence
+     - The datasheet states the power sequence, and the current through the wells in that
+       case is measured.
+     - benches/unpowered.sp, a run with vdd held at 0 V and the calibration inputs applied
+       through 1 kohm (no row). With the calibration inputs at their normal levels, 676 uA
+       leaves through the vdd pin at tt (378 uA from vcalp and 298 uA from vcaln), 534 uA at
+       ss_cold and 905 uA at ff_hot (``signoff sim signoff/niktailcal.toml unpowered``,
+       schematic, run when the bench was added in commit 12d8afe; the replica and its swap
+       switches have not changed since). The datasheet states the power sequence.
+   * - D-5
+     - The comparator's pair drains rise about 0.65 V above vdd at the clock edge, which
+       forward-biases the reset pfets' drain junctions.
+     - reliability
+     - Release the drain reset after the tail turns on, or add node capacitance, then draw
+       the comparator so that its nodes carry their real load.
+     - Open. strongarm is unchanged and still schematic; it stays in signoff/pending
+       (strongarm_drain_overshoot) until the comparator is mended and drawn.
+   * - B-1
+     - A pass that stopped at the first split decision left the offset in (the first-search
+       spread), and on nominal devices the code toggled until the step cap.
+     - risks recal_iip3 over mismatch
+     - The pass walks until each swap state's decision flips and holds the rounded mean of
+       the two flip codes; the step cap is an error (range_err).
+     - logic_bench (the Verilator testbench follows 611 passes over targets, restored codes and
+       seeded offsets and noise, and checks each held code against the rounded mean of the
+       flip codes it works out itself), the planted fault
+       tests/faults/pass_whole_lsb_step.patch, which logic_bench catches, and the recal rows
+       over ten mismatch samples. CI run of commit fbccd48: logic_bench 0 failures,
+       the fault fails it, and over the ten samples the pass lands on the fresh code or half an
+       LSB above it, with after-pass IIP3 from +1.94 to +2.12 dBm.
+   * - B-2
+     - A hard switch in the replica's branch would move about 10% of every lane's current for
+       5 to 10 ns at each pass's start and end.
+     - disturbs the lanes
+     - A drain-side NMOS switch in dist_mirror whose gate ramps over about 1 us from a
+       current-starved driver.
+     - The project rows replica_switch_on and replica_switch_off (benches/replica_switch.sp,
+       core at code 22.5, done high) and recal_switch at every CI corner and over the mismatch
+       run. CI run of commit fbccd48: replica_switch
+       0.12% on and 0.08% off at ss_cold (0.068% and 0.062% at tt), recal_switch 0.12% worst
+       over the corners and 0.093% over the samples. The first switch, with a 1.2 us turn-on
+       in every mode, moved the lanes 0.33% at ss_cold.
+   * - B-3
+     - A power-on reset set by one device threshold spreads from 0.86 to 1.15 V and meets the
+       1.30 V dip level at ss_cold; a runt reset could clear some flops and not others.
+     - risks the dip rows
+     - Trip between 0.9 and 1.2 V at every corner, crossing and sample, with hysteresis and a
+       stretched pulse that clears the code and the valid flag together.
+     - The por bench's rows (por_trip_rise, por_trip_fall, at every CI corner and over 30
+       mismatch samples), ``make crossings`` for the crossings, and the dip bench's rows for a
+       dip below the trip (a clean search within 5 us) and one ending at the trip (never
+       another code with done high). CI run of commit fbccd48: rising trip 1.055 V at tt,
+       1.125 V at ss_cold and 0.977 V at ff_hot, falling 0.988, 1.055 and 0.923 V; over 30
+       samples 1.031 to 1.076 V rising and 0.969 to 1.005 V falling. The passive crossings
+       gave 0.974 and 0.925 V (ff, 125 C, 1.62 V), 1.171 and 1.099 V (ss, 125 C, low
+       passives) and 0.989 and 0.932 V (ff, -40 C, high passives) in
+       ``signoff sim crossings/niktailcal_crossings.toml por`` on commit 12d8afe, whose
+       detector is that of this release. The dip to 0.80 V gave a clean search at every corner, complete 4.03 to
+       4.46 us after vdd was back at 1.62 V on the first power-up's code, and the dip ending
+       20 mV above the sampled trip reset the logic and searched cleanly at every corner.
+   * - B-4
+     - A host that stopped the clock after done would never see an alarm pass its
+       synchroniser, so no pass would run.
+     - loses an alarm
+     - talarm's edge sets a pending flag asynchronously and busy rises from it; the host runs
+       the clock and the calibration differential while busy is high.
+     - logic_bench (alarms at every state and at six offsets within a cycle, one-cycle pulses,
+       a held level, a second alarm during a pass, and an alarm with the clock stopped, which
+       must raise busy at once and run its pass once the clock restarts), and the dip bench's
+       stopped-clock case.
+   * - B-5
+     - At the 31.5 to 32 step every code bit changes, so a late comparator output resolved
+       differently in each flop could load any mix of bits and hold it with done high.
+     - risks a wrong held code
+     - The comparator's output passes two flops before any state uses it, and the code
+       moves one cycle after its decision is registered.
+     - logic_bench, whose comparator model changes its decision inside the sampling window
+       and checks that every code change of a pass is one half-LSB and that no code holds a
+       mix of bits.

@@ -4,6 +4,8 @@ niktailcal is a self-calibrating tail-bias generator for the four CTLE input pai
 
 The trim reads the pair's large-signal law directly. The bench holds the replica's gates 100 mV apart around the lanes' 1.30 V common mode, and a square-law pair at 200 mV of overdrive then splits its tail 2.877 to 1. Both replica drains hang from identical 23-unit res_high_po strings with a tap 8 units down, so the tap of the high-current side equals the drain of the low-current side exactly at a 23:8 split. A StrongARM comparator reads that pair of nodes and a 6-bit successive-approximation search sets the DAC code. The search runs twice, the second time with the gates and the comparator inputs swapped, and the rounded mean of the two codes is held in half-LSB steps, which cancels the pair's offset, the load mismatch and the comparator's offset to first order.
 
+Once the code is held, the replica tail and the comparator are switched off. When the die temperature moves, the host raises talarm and a background pass runs while the lanes carry data: the replica is switched on again through a slow ramp, and the held code walks one half-LSB a step to the flip of each swap state and then to the rounded mean of the two flips. A supply dip keeps the code, because only the power-on reset in bias_ref clears it, and a pass checks the code when the supply is good again. A stored code can be restored at power-up through load, code_in and half_in instead of a search.
+
 ## Block diagram
 
 ```
@@ -21,13 +23,13 @@ The trim reads the pair's large-signal law directly. The bench holds the replica
 
 | Cell | Files | Function |
 |---|---|---|
-| bias_ref | ip/bias_ref.sp | cascoded beta multiplier (K = 8, res_high_po), start-up, cascode bias, supply-good and reference-good detectors, ready |
+| bias_ref | ip/bias_ref.sp | cascoded beta multiplier (K = 8, res_high_po), start-up, cascode bias, supply-good and reference-good detectors, ready, power-on reset with hysteresis and a stretched pulse |
 | trim_dac | ip/trim_dac.sp, layout/trim_dac.py | 6-bit binary cascoded PMOS steering DAC on a base of 6 units, plus a half-LSB cell |
 | replica | ip/replica.sp, layout/replica.py | replica pair (the lane's 4 x 2/1 nfet_01v8), swap gates, 23-unit load strings with taps at 8, sense mux |
 | strongarm | ip/strongarm.sp | StrongARM latch with NOR set-reset output latch |
-| dist_mirror | ip/dist_mirror.sp | cascoded NMOS mirror, 5 units to each lane and 4 to the replica (k = 5:4), with a cascode bias that follows its input current |
+| dist_mirror | ip/dist_mirror.sp | cascoded NMOS mirror, 5 units to each lane and 4 to the replica (k = 5:4), with a cascode bias that follows its input current, and the replica tail's switch with a ramped gate |
 | niktailcal | ip/niktailcal.sp | top level: the blocks, the clock buffer, kit cells between the logic and the analog, the logic in d_cosim |
-| sar_ctrl | logic/sar_ctrl.sv | search logic, run in ngspice through d_cosim and Verilator |
+| sar_ctrl | logic/sar_ctrl.sv | power-up search, restore, background pass on an alarm or after a dip, run in ngspice through d_cosim and Verilator |
 
 bias_ref.sp and trim_dac.sp are typed out by the scripts in ip/gen/ (`make netlists`) because their unit cells repeat, so edit the scripts. The other cells are plain SPICE files, edited directly.
 
@@ -53,40 +55,55 @@ The replica is one long strip because its 76 resistor units sit in two rows, one
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| clk | input | 20 MHz |
-| vcalp, vcaln | input | VCM + 50 mV and VCM - 50 mV, VCM = 1.30 V |
+| clk | input | 20 MHz, needed while busy is high or done is low |
+| vcalp, vcaln | input | VCM + 50 mV and VCM - 50 mV, VCM = 1.30 V, needed while busy is high or done is low |
+| talarm | input | temperature alarm, a rising edge requests a background pass |
+| load, code_in0 to code_in5, half_in | input | restore a stored code when ready first rises, instead of a search |
 | itail0 to itail3 | output | lane tail currents, sunk from the lane pairs' common sources |
-| done | output | high once the code is held |
+| done | output | high once a valid code is held, and through a background pass |
+| busy | output | high while a search or pass runs or is pending |
+| range_err | output | the last search or pass ended at a rail or at the pass's step cap |
 | code0 to code5, half | output | the held code |
 
 ## Results
 
-The figures below come from the clean-clone runs of .ci/run (`make test`) on commits e2216bf and 3878e9f, which gave the same figures, and whose table `signoff run` writes to build/signoff/niktailcal/spec/table.md. trim_dac and replica are simulated from their extracted netlists (capacitance only) in every bench that holds them, while bias_ref, dist_mirror, strongarm and the kit's standard cells stay schematic with estimated wire loads. signoff's table reads "met on the schematic" for every analog row, because every bench also holds cells that are simulated from their schematics. The run's cells.spice files hold the extracted trim_dac and replica. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and the mismatch runs use fixed seeds at tt.
+The figures below come from the clean-clone run of .ci/run (`make test`) on commit fbccd48, whose table `signoff run` writes to build/signoff/niktailcal/spec/table.md. trim_dac and replica are simulated from their extracted netlists (capacitance only) in every bench that holds them, while bias_ref, dist_mirror, strongarm and the kit's standard cells stay schematic with estimated wire loads. signoff's table reads "met on the schematic" for every analog row, because every bench also holds cells that are simulated from their schematics. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and the mismatch runs use fixed seeds at tt.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Lane IIP3 after calibration, tt | at least +1 dBm | +1.97 dBm | tt | met, extracted core |
 | Lane IIP3 after calibration, every corner | at least +1 dBm | +1.78 dBm | ff_hot | met, extracted core |
-| Lane IIP3 after calibration, 10 mismatch samples | at least +1 dBm | +1.87 dBm | tt sample 7 | met, extracted core |
-| IIP3 spread over corners and mismatch | at most 2.0 dB | 0.45 dB | | met, extracted core |
-| Lane IIP3 with the tt code held, no calibration | (reported) | -0.52 to +5.82 dBm, spread 6.3 dB | ss_cold to ff_hot | stretch, missed at ss_cold |
-| Calibration time after vdd reaches 1.62 V, 1 us ramp | at most 5 us | 3.73 us | tt | met, extracted core |
+| Lane IIP3 after calibration, 10 mismatch samples | at least +1 dBm | +1.89 dBm | tt sample 4 | met, extracted core |
+| IIP3 spread over corners and mismatch | at most 2.0 dB | 0.37 dB | ff_hot to tt sample 7 | met, extracted core |
+| Lane IIP3 with the tt code held, no calibration | (reported) | -0.52 to +5.82 dBm | ss_cold to ff_hot | stretch, missed at ss_cold |
+| Calibration time after vdd reaches 1.62 V, 1 us ramp | at most 5 us | 4.23 us | tt | met, extracted core |
 | Calibration time, 100 us ramp (project row) | at most 5 us | 0 us | tt | met, extracted core |
-| Supply current less the delivered outputs | at most 300 uA | 148 uA | tt | met, extracted core |
-| Worst output from the mean of four, 30 mismatch samples | at most 3% | 1.90% | tt sample 28 | met, extracted core |
+| Supply current less the delivered outputs, replica tail off | at most 300 uA | 88.3 uA | tt | met, extracted core |
+| Worst output from the mean of four, 30 mismatch samples, at the searched code | at most 3% | 1.77% | tt sample 21 | met, extracted core |
 | Output change from 1.62 to 1.98 V, code frozen | at most 4% | 0.10% | ss_cold, -40 C | met, extracted core |
 | Reference start-up after 1.62 V, 1 us and 100 us ramps | at most 5 us | 0.26 us | tt, 1 us | met, extracted trim_dac |
-| Model lane IIP3 against the transistors | at most 0.5 dB | 0.14 dB | ff_hot | met, model against extracted core |
+| Model lane IIP3 against the transistors | at most 0.5 dB | 0.15 dB | ff_hot | met, model against extracted core |
 | Search logic, self-checking bench | 0 failures | 0 | | met, RTL |
 | Search logic, reset test in Icarus | 0 unknown outputs | 0 | | met, RTL |
 | Search logic through the sky130_fd_sc_hd flow | 0 violations | 0 | | met, routed |
-| Worst setup slack, slow and fast, 5% derate | at least 0 ns | 4.885 ns | | met, routed |
-| Worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.127 ns | | met, routed |
+| Worst setup slack, slow and fast, 5% derate | at least 0 ns | 4.748 ns | | met, routed |
+| Worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.211 ns | | met, routed |
 | Cascode margins at the crossings that the corners reach (three project rows) | at least 50 mV | 111 mV | ff_hot at -40 C | met, extracted core |
+| Lane IIP3 after a background pass, code held at 27 C (project rows) | at least +1 dBm | +1.92 dBm | ff_hot; +1.94 dBm over 10 samples | met, extracted core |
+| Held code after the pass against a fresh power-up (project rows) | at most 0.5 LSB | 0.5 LSB | tt and four samples | met, extracted core |
+| talarm to the end of the pass (project rows) | at most 50 us | 18.4 us | ss_cold | met, extracted core |
+| Largest lane current step during a pass (project rows) | at most 5% | 3.84% | ff_hot | met, extracted core |
+| Lane current peak while the replica tail turns on or off, recal (project rows) | at most 0.2% | 0.12% | ss_cold | met, extracted core |
+| Same, core at a held code (replica_switch, on and off) | at most 0.2% | 0.12% (on), 0.08% (off) | ss_cold | met, extracted core |
+| Code change after a dip to 1.30 V, clock running and stopped (project rows) | 0 | 0 | every corner | met, extracted core |
+| Lane error 1 us after vdd is back above 1.62 V (project rows) | at most 10% | 0.080% | ss_cold, clock running | met, extracted core |
+| Fresh search after a dip below the power-on trip (project rows) | within 5 us, same code | 4.46 us, code unchanged | tt | met, extracted core |
+| Dip ending at the trip, another code held with done high (project row) | 0 | 0 | every corner | met, extracted core |
+| Power-on reset trip, rising and falling, corners and 30 samples (project rows) | 0.9 to 1.2 V | 0.923 to 1.125 V; samples 0.969 to 1.076 V | ff_hot falling to ss_cold rising | met, schematic bias_ref |
 | Overdrive drift from 27 to 85 C, code frozen | at most 25% (stretch) | 19.3% | ff_hot | met, extracted core |
-| Output current noise, 10 kHz to 100 MHz, estimate from .noise | at most 0.1% (stretch) | 0.19% | ss_cold | missed, extracted core |
+| Output current noise at the searched code, 10 kHz to 100 MHz, estimate from .noise | at most 0.1% (stretch) | 0.198% | ff_hot | missed, extracted core |
 
-The held codes are 22.5 at tt, 46.5 at ss_cold and 8 at ff_hot, and the error model predicts 22.5, 46.5 and 8.5. The drawn cells pass DRC and LVS in signoff/niktailcal_drawn.toml (SIGNOFF PASS in the same run), with their block rows at every corner: the DAC's ratio of the currents at codes 46 and 17.5 lies within 0.21% of the device-count ratio (limit 1%), and the replica trips within 0.02% of the 23:8 branch ratio (limit 1%). signoff/niktailcal.toml ended SIGNOFF PASS in the same run, with its stretch rows printed. All four planted faults are caught: a lane of dist_mirror with one unit missing fails output_match, code bits 4 and 5 crossed at the top level fail model_iip3 at ss_cold (1.63 dB), the held mean without its rounding term fails logic_bench, and a replica tap wired one unit off fails LVS.
+The held codes are 22.5 at tt, 46.5 at ss_cold and 8 at ff_hot, and the error model predicts 22.5, 46.5 and 8.5. With the code frozen from a power-up at 27 C, the lanes read +1.95 dBm at tt, -0.32 dBm at ss_cold (-40 C) and +5.30 dBm at ff_hot (125 C) at the corners' temperatures (recal bench, printed only), and the background pass brings them back to +1.92 to +2.07 dBm. The supply current falls from 148 uA to 88.3 uA at tt because the replica tail and the comparator are off once the code is held; the search logic's own power, which the Verilated logic does not draw in the analog benches, is 79.3 uW held (clock running) and 98.6 uW searching at 20 MHz (flow bench, routed, tt Liberty), about 44 and 55 uA at 1.8 V, and nothing with the clock stopped. The drawn cells pass DRC and LVS in signoff/niktailcal_drawn.toml (SIGNOFF PASS in the same run), with their block rows at every corner: the DAC's ratio of the currents at codes 46 and 17.5 lies within 0.21% of the device-count ratio (limit 1%), and the replica trips within 0.02% of the 23:8 branch ratio (limit 1%). signoff/niktailcal.toml ended SIGNOFF PASS in the same run, with its stretch rows printed. All five planted faults are caught: a lane of dist_mirror with one unit missing fails iip3 (+0.91 dBm at ff_hot), code bits 4 and 5 crossed at the top level fail model_iip3 at ss_cold (1.64 dB), the held mean without its rounding term and a pass that steps a whole LSB fail logic_bench (1810 and 1684 failures), and a replica tap wired one unit off fails LVS. 
 
 The datasheet, doc/datasheet.md, gives the electrical characteristics over the corners, the calibration sequence and the yield. `make yield` runs the error model over 10,000 mismatch samples and writes doc/yield.md.
 
@@ -108,18 +125,20 @@ Besides signoff, the checks use ngspice, Verilator, Icarus Verilog, Magic, Netge
 | Target | What it does |
 |---|---|
 | `make layout` | builds the two drawn cells (Magic and KLayout's Python module) |
-| `make flow` | runs sar_ctrl through the OpenROAD flow as the flow bench does, about 1.5 minutes |
+| `make flow` | runs sar_ctrl through the OpenROAD flow as the flow bench does, about 4 minutes |
 | `make yield` | the error model's mismatch-yield sweep, 10,000 samples at tt, about 7 minutes; writes doc/yield.md |
 | `make datasheet-plots` | redraws the datasheet's plots from the last signoff run and doc/yield_histogram.csv |
 | `make crossings` | the crossings, about 5 minutes on 8 cores |
 
-`make test` is what CI runs (.ci/run installs what it needs first). In the clean-clone CI runs of commits e2216bf and 3878e9f on this machine (8 cores) `make test` took 17.1 and 18.4 minutes, of which signoff/niktailcal.toml's rows took 13.8 and 14.7 and its three planted faults 2.7 and 3.1. A 1 us-ramp whole-circuit run at tt takes 50 to 70 CPU seconds, and the model bench 65 to 86 CPU seconds a corner.
+`make test` is what CI runs (.ci/run installs what it needs first). In the clean-clone CI run of commit fbccd48 on this machine (8 cores) `make test` took 72.7 minutes, of which signoff/niktailcal.toml's rows took 63.4 and its four planted faults 8.5, against the 30 minutes that the specification aims at; signoff/pending lists it (ci_time). Most of the time goes to the whole-circuit benches that power up and search: a 1 us-ramp whole-circuit run at tt takes about 2 CPU minutes, a recal run 4 to 9 and a dip run about 8.
 
 The IIP3 measurement (niktailcal/iip3.py) is product code: it reads the bench's two-tone record, takes a coherent single-bin DFT at the tones and the IM3 sidebands, and returns P_IIP3 = P_s + (P_out - P_IM,out) / 2 for the worse sideband, with P_s the power of one tone in the 100 ohm differential shunt. It fails when a tone arrives more than 0.5 dB from the level that the bench states (-10 dBm).
 
 The error model (niktailcal/model.py) is product code too. Its bench, niktailcal/model_bench.py, simulates the replica with the comparator's flip points, the DAC and mirror at nine codes, and the lane pair's DC transfer at the predicted tail current, all at the corner under test, and then runs the iip3 deck once on the whole circuit. The model runs the same -10 dBm two-tone through the lane's DC transfer and measures it with niktailcal/iip3.py. tests/test_model.py holds its known answers.
 
-The search logic's testbench and reset test are in logic/tb/, and its flow (config.mk, constraint.sdc and run.py) in logic/flow/.
+The recal bench's step and switching figures come from niktailcal/recal.py, which reads the bench's record of the code, rep_en and the four lane currents through a pass, with its tests in tests/test_recal.py.
+
+The search logic's testbench and reset test are in logic/tb/, and its flow (config.mk, constraint.sdc, run.py, and the activity reader activity.py with power_tb.sv for the power figures) in logic/flow/.
 
 ## Documents
 

@@ -21,22 +21,27 @@ The trim reads the pair's large-signal law. The replica's gates sit 100 mV apart
 
 | Block | Function |
 |---|---|
-| bias_ref | cascoded beta multiplier (K = 8, res_high_po) with start-up, supply-good and reference-good detectors; ready is high when both are good |
+| bias_ref | cascoded beta multiplier (K = 8, res_high_po) with start-up, supply-good and reference-good detectors; ready is high when both are good. A power-on reset detector with hysteresis and a stretched pulse clears the logic |
 | trim_dac | 6-bit binary cascoded PMOS steering DAC on a base of 6 units, plus a half-LSB cell |
-| dist_mirror | cascoded NMOS mirror, 5 units to each lane and 4 to the replica, with a cascode bias that follows its input current |
+| dist_mirror | cascoded NMOS mirror, 5 units to each lane and 4 to the replica, with a cascode bias that follows its input current. The replica tail's switch has a ramped gate, slow while a code is held |
 | replica | the lane's input pair (4 x 2/1 nfet_01v8 a side), swap switches, 23-unit load strings with taps at 8, sense mux |
 | strongarm | StrongARM latch with a NOR set-reset output latch |
-| sar_ctrl | search logic in SystemVerilog, 225 sky130_fd_sc_hd cells after synthesis |
+| sar_ctrl | search, restore and background pass logic in SystemVerilog, 583 sky130_fd_sc_hd cells after the flow |
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| clk | input | 20 MHz calibration clock |
-| vcalp, vcaln | input | calibration differential, VCM + 50 mV and VCM - 50 mV |
+| clk | input | 20 MHz calibration clock, needed while busy is high or done is low |
+| vcalp, vcaln | input | calibration differential, VCM + 50 mV and VCM - 50 mV, needed while busy is high or done is low |
+| talarm | input | temperature alarm; a rising edge requests a background pass (asynchronous) |
+| load | input | high when ready first rises: restore code_in and half_in instead of searching |
+| code_in0 to code_in5, half_in | input | the code to restore with load |
 | itail0 to itail3 | output | lane tail currents, sunk from the lane pairs' common sources |
-| done | output | high once the code is held |
+| done | output | high once a valid code is held, and through every background pass |
+| busy | output | high while a search or pass runs or is pending (the host must run clk) |
+| range_err | output | the last search or pass ended at a rail of the code or at the pass's step cap |
 | code0 to code5, half | output | the held code (half is the half-LSB cell) |
 
 ## Operating conditions
@@ -55,45 +60,109 @@ The lanes' tail nodes must stay at or above the mirror's compliance (0.30 V at s
 
 ## Calibration sequence
 
-1. The supply ramps up. bias_ref starts, and ready rises once the reference is good and the supply is above the supply-good level (1.586 V at its lowest, ss at -40 C with low resistors, from the schematic runs that sized bias_ref, which are in the design notes).
-2. sar_ctrl passes ready through two flops and waits 30 cycles (1.5 us) for the reference, DAC and mirror to settle. The DAC sits at code 32 meanwhile.
-3. The first search runs from the MSB, three cycles a bit. A trial code is applied on a rising edge, stands for 125 ns, and the comparator fires in the low half of the third cycle. The answer is read on the next rising edge.
-4. swap rises, the logic waits 4 cycles, and the second search runs with the comparator's answer inverted.
-5. The logic holds (code1 + code2 + 1) / 2 in half-LSB steps on code0 to code5 and half, raises done, lowers swap and keeps the comparator's clock idle.
+1. The supply ramps up. The power-on reset in bias_ref holds the logic cleared until vdd passes its trip (0.92 to 1.13 V over the corners, rising above falling by about 60 mV) and for a stretch of about 0.3 to 0.45 us after that. The replica tail is enabled from the end of the reset, so its switch ramps while the reference starts.
+2. bias_ref starts, and ready rises once the reference is good and the supply is above the supply-good level (1.586 V at its lowest, ss at -40 C with low resistors, from the schematic runs that sized bias_ref, which are in the design notes).
+3. sar_ctrl passes ready through two flops and waits 16 cycles (0.8 us) for the reference, DAC and mirror to settle. The DAC sits at code 32 meanwhile. If load is high at this point, the code takes code_in and half_in instead, done rises and no search runs (restore).
+4. The first search runs from the MSB, five cycles a bit. A trial code is applied on a rising edge and stands for 125 ns, the comparator fires in the low half of the third cycle, and its answer passes two flops before the next trial code is applied.
+5. swap rises, the logic waits 4 cycles, and the second search runs with the comparator's answer inverted.
+6. The logic holds (code1 + code2 + 1) / 2 in half-LSB steps on code0 to code5 and half, raises done, lowers swap and busy, and turns the replica tail off (its switch ramps over about 1 us). range_err rises if either search ended at code 0 or 63.
 
-A calibration completes 3.72 to 3.73 us after the supply reaches 1.62 V on a 1 us ramp, reference start-up included. The comparator input and the code during a calibration at tt are shown below (powerup bench, 1 us supply ramp, extracted trim_dac and replica). The short spikes on the code are the skew between the code lines' buffers.
+done rises 82 cycles (4.1 us) after ready. A calibration completes 4.21 to 4.23 us after the supply reaches 1.62 V on a 1 us ramp, reference start-up included. The comparator input and the code during a calibration at tt are shown below (powerup bench, 1 us supply ramp, extracted trim_dac and replica). The short spikes on the code are the skew between the code lines' buffers.
 
 ![calibration](calibration.png)
 
-ready falling at any time (a supply dip) restarts the sequence from step 2. The code is not tracked after done. A change of temperature after calibration moves the overdrive (drift below).
+## Modes
+
+| Mode | Entered by | Lanes see | Replica tail and comparator |
+|---|---|---|---|
+| power-up search | the power-on reset, then ready | the search's trial codes | on |
+| restore | load high when ready first rises | code_in and half_in at once | off |
+| held | the end of a search or a pass | the held code | off |
+| background pass | a talarm rising edge, or ready returning with a valid code | the held code, moving one half-LSB a step | on |
+| dip | ready low while a valid code is held | the held code, frozen | off |
+
+Only the power-on reset clears the code. ready falling (a supply dip, or the reference leaving its good range) freezes the logic and keeps the code, and when ready returns a background pass checks the code. A search cut short by ready falling starts again from step 3 when ready returns.
+
+### Background pass
+
+A talarm rising edge sets a pending flag asynchronously, and busy rises at once, also when the clock is stopped. The host must then run clk and apply the calibration differential until busy falls. The flag passes two flops, the replica tail is turned on and the logic waits 120 cycles (6 us) for the replica to come up. While done is high the switch's gate ramps at a quarter of its power-up rate, over about 3 to 4 us, so that the lanes move by less than 0.2% as the replica turns on. It turns off over about 4 us at the end. The pass then walks the held code one half-LSB a step, five cycles a step, with the comparator fired once a step. In the swap-low state it walks in the direction that the first decision gives until the decision reverses, which marks that state's flip code (the highest half-LSB code that reads below target). It then sets swap, waits 4 cycles and does the same in the swap-high state from where it stands. Last, it walks one half-LSB a step to the rounded mean of the two flip codes, floor((f1 + f2 + 2) / 2) in half-LSB units, and holds it. done stays high throughout, because every code on the way lies within a few half-LSB steps of a valid code. An alarm that arrives during a search or a pass is kept and served when that ends.
+
+The first decision of a pass comes in the cycle that starts at the 125th rising edge of clk after the talarm edge, and each half-LSB step takes 5 cycles (250 ns). A pass that would step past code 0 or 63.5, or that reaches 128 steps, ends at once with range_err high and holds the code it has. range_err clears at the next search or pass that ends normally.
+
+A pass at ss_cold after a code held from 27 C is shown below (recal bench, CI run of commit fbccd48, extracted trim_dac and replica). The code walks up one half-LSB a step from 24.5 to the flips near 46.5 (46 steps in all) and holds 46.5, the code of a fresh power-up at -40 C. The short dip of the lane current near 16.4 us is the 31.5 to 32 step, where every code line switches and the skew between their buffers shows for about 10 ns.
+
+![background pass](recal_pass.png)
+
+### Supply dips
+
+A dip that stays above the power-on reset's trip keeps the code. ready falls once the supply drops below the supply-good level, the logic freezes, and the lanes keep the held code while the reference holds up. When ready returns, a background pass runs (if the clock runs). A dip below the trip clears the logic, and the part calibrates again as at power-up. A dip to 1.30 V leaves the lanes within 0.1% of their held current (dip bench, below).
+
+### Host duties
+
+- Run clk and apply the calibration differential on vcalp and vcaln whenever busy is high or done is low. clk may be stopped otherwise.
+- Raise talarm when the die temperature has moved since the last search or pass. Cooling after calibration is the failing direction (below).
+- To restore a stored code at power-up, hold load high with code_in and half_in set until done rises.
+- Apply vcalp and vcaln only while vdd is up (power sequence, below).
 
 ## Electrical characteristics
 
-Every figure comes from the CI run of commit 3878e9f (`.ci/run` on a clean clone, which runs `make test`), read from its signoff report, spec/values.csv and run logs. The run of commit e2216bf gave the same figures. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low). The mismatch runs use fixed seeds at tt. "Extracted" means that trim_dac and replica were simulated from their extracted layouts (capacitance only) while bias_ref, dist_mirror, strongarm and the kit's standard cells stayed schematic with estimated wire loads. "Model" figures come from niktailcal/model.py.
+Every figure comes from the CI run of commit fbccd48 (`.ci/run` on a clean clone, which runs `make test`), read from its signoff report, spec/values.csv and run logs, unless the row names another run. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low). The mismatch runs use fixed seeds at tt. "Extracted" means that trim_dac and replica were simulated from their extracted layouts (capacitance only) while bias_ref, dist_mirror, strongarm and the kit's standard cells stayed schematic with estimated wire loads. "Model" figures come from niktailcal/model.py.
 
 | Parameter | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|
 | Lane tail current, each lane, after calibration | 60.0 (ff_hot) | 83.4 | 115.4 (ss_cold) | uA | powerup, extracted |
 | Held code | 8 (ff_hot) | 22.5 | 46.5 (ss_cold) | LSB | iip3, extracted |
 | Lane IIP3 after calibration, corners | +1.78 (ff_hot) | +1.97 | +2.09 (ss_cold) | dBm | iip3, extracted |
-| Lane IIP3 after calibration, 10 mismatch samples, 4 lanes | +1.87 | | +2.23 | dBm | iip3, extracted |
-| Lane IIP3 spread, corners and mismatch samples | | | 0.45 | dB | iip3, extracted |
+| Lane IIP3 after calibration, 10 mismatch samples, 4 lanes | +1.89 | | +2.15 | dBm | iip3, extracted |
+| Lane IIP3 spread, corners and mismatch samples | | | 0.37 | dB | iip3, extracted |
 | Lane IIP3 with the tt code held, corners | -0.52 (ss_cold) | +1.97 | +5.82 (ff_hot) | dBm | iip3_uncal, extracted |
-| Calibration time after vdd reaches 1.62 V, 1 us ramp | 3.72 (ff_hot) | 3.73 | 3.73 (tt) | us | powerup, extracted |
+| Calibration time after vdd reaches 1.62 V, 1 us ramp | 4.21 (ff_hot) | 4.23 | 4.23 (ss_cold) | us | powerup, extracted |
 | Calibration time after vdd reaches 1.62 V, 100 us ramp | | 0 | | us | powerup at tt, extracted |
 | Reference start-up after vdd reaches 1.62 V, 1 us ramp | 0.13 (ff_hot) | 0.26 | 0.26 (tt) | us | startup, extracted trim_dac |
-| Supply current less the delivered outputs | | 147.7 | 161.9 (ss_cold) | uA | powerup, extracted |
-| Worst lane from the mean of four, 30 mismatch samples | | | 1.90 | % | match, extracted |
-| Output change from 1.62 to 1.98 V, code frozen, -40 to 125 C | 0.04 | 0.06 | 0.10 (ss_cold, -40 C) | % | linereg, extracted |
+| Supply current less the delivered outputs, code held, replica off | 77.5 (ss_cold) | 88.3 | 126.0 (ff_hot) | uA | powerup, extracted |
+| Search logic power at 20 MHz, held (clock running) and searching | | 79.3 and 98.6 | | uW | flow bench, routed, tt Liberty |
+| Worst lane from the mean of four, 30 mismatch samples | | | 1.77 | % | match at the searched code, extracted |
+| Output change from 1.62 to 1.98 V, code frozen, -40 to 125 C | 0.02 | 0.07 | 0.10 (ss_cold, -40 C) | % | linereg, extracted |
 | Overdrive drift from 27 to 85 C, code frozen | 19.24 | 19.24 | 19.35 (ff_hot) | % | drift, extracted |
-| Output current noise, 10 kHz to 100 MHz, rms over DC (estimate from .noise) | 0.144 (ff_hot) | 0.169 | 0.185 (ss_cold) | % | noise, extracted |
-| Residual overdrive at the held code | -0.80 (tt) | -0.80 | +2.66 (ff_hot) | mV | model |
+| Output current noise at the searched code, 10 kHz to 100 MHz, rms over DC (estimate from .noise) | 0.169 (ss_cold) | 0.182 | 0.198 (ff_hot) | % | noise, extracted |
+| Residual overdrive at the held code | -0.81 (tt) | -0.81 | +2.51 (ff_hot) | mV | model |
 
-The held code at ff_hot is 8 in the iip3 bench and 8.5 in the powerup bench, because one decision there lies 0.17 mV from the trip point and the two benches integrate differently. The supply current at ss_cold and ff_hot comes from the powerup run logs, and the specification states it at tt only.
+The held code at ff_hot is 8 in the iip3 bench and 8.5 in the powerup bench, because one decision there lies 0.24 mV from the trip point and the two benches integrate differently. The supply current at ss_cold and ff_hot comes from the powerup run logs, and the specification states it at tt only. Add the search logic's power to the supply current while its clock runs (about 44 uA at 1.8 V when held); with the clock stopped it draws only leakage.
+
+## Background recalibration
+
+Each corner's recal bench powers up at 27 C, restores that code at the corner's temperature through load, runs a two-tone with the code frozen, raises talarm, and runs the two-tone again after the pass. A fresh power-up at the corner's temperature gives the code that the pass must reach. The lanes sit at their common mode during the pass, so that the current figures show the bias itself.
+
+| Corner | Code at 27 C | IIP3, code frozen | Code after the pass | Fresh code | IIP3 after the pass | talarm to end of pass | Largest step | Switching peak |
+|---|---|---|---|---|---|---|---|---|
+| tt | 22.5 | +1.95 dBm | 23 | 22.5 | +2.03 dBm | 7.6 us | 1.57% | 0.068% |
+| ss_cold | 24.5 | -0.32 dBm | 46.5 | 46.5 | +2.07 dBm | 18.4 us | 1.77% | 0.12% |
+| ff_hot | 20.5 | +5.30 dBm | 8.5 | 8.5 | +1.92 dBm | 13.4 us | 3.84% | 0.034% |
+| tt, 10 mismatch samples | 21.5 to 24.5 | +1.88 to +2.10 dBm | | | +1.94 to +2.12 dBm | 7.9 to 12.6 us | 2.14% | 0.093% |
+
+The after-pass code lies within half an LSB of the fresh power-up's in every run, and exactly on it at ss_cold, ff_hot and six of the ten samples. At tt and in four samples the pass holds half an LSB above the search, because the pass rounds the mean of two half-LSB flips where the search rounds two whole-LSB codes. The frozen-code figures show the failing direction: a code held from 27 C leaves -0.32 dBm at -40 C (ss), while heating to 125 C (ff) raises the IIP3. The switching peak is the largest lane current change from rep_en rising to the first step and from rep_en falling to the end of the record, and the step is the largest change of a lane's settled current from one step to the next. The largest step is a half-LSB at the lowest code. At ff_hot the walk goes down from 20.5 to 8.5, where a half-LSB is about 3.6% of the lane current.
+
+## Supply dips and power-on reset
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Code change after a dip to 1.30 V, clock running | 0 | 0 | 0 | 0 |
+| Worst lane 1 us after vdd is back above 1.62 V, clock running | 0.006% | 0.080% | 0.003% | 10% |
+| Code change after a dip to 1.30 V, clock stopped | 0 | 0 | 0 | 0 |
+| Worst lane 1 us after vdd is back above 1.62 V, clock stopped | 0.001% | 0.0003% | 0.008% | 10% |
+| Dip to 0.80 V: calibration complete after vdd is back at 1.62 V | 4.46 us | 4.08 us | 4.03 us | 5 us |
+| Dip to 0.80 V: code against the first power-up's | 0 | 0 | 0 | 0.5 LSB |
+| Trip sampled on the 0.25 V/us fall of the deep dip | 0.941 V | 1.001 V | 0.886 V | |
+| Dip ending 20 mV above that trip: another code held with done high | 0 (reset and clean search) | 0 (reset and clean search) | 0 (reset and clean search) | 0 |
+| Power-on reset trip, rising (por bench) | 1.055 V | 1.125 V | 0.977 V | 0.9 to 1.2 V |
+| Power-on reset trip, falling (por bench) | 0.988 V | 1.055 V | 0.923 V | 0.9 to 1.2 V |
+| Power-on reset stretch after the rising trip | 0.34 us | 0.44 us | 0.26 us | |
+
+Every figure above comes from the dip and por benches in the CI run of commit fbccd48 (extracted trim_dac and replica, schematic bias_ref). Over 30 mismatch samples at tt the rising trip lies between 1.031 and 1.076 V and the falling one between 0.969 and 1.005 V, with 54 to 72 mV of hysteresis. The detector draws about 3 uA. The dip bench runs one transient at each corner: a power-up, a dip to 1.30 V with the clock running, the same with the clock stopped, a slow dip to 0.80 V, and a dip whose bottom lies 20 mV above the trip sampled in the slow dip. Every dip falls in 1 us, stays 1 us and rises in 1 us. The trip sampled on the slow dip's 0.25 V/us fall reads 37 to 54 mV below the static trip of the por bench, so the last dip reached the static trip at every corner and ended in a reset and a clean search, never in another code.
 
 ## Calibrated against uncalibrated IIP3
 
-With the code held at its tt value (iip3_uncal bench), lane IIP3 runs from -0.52 dBm at ss_cold to +5.82 dBm at ff_hot, a spread of 6.34 dB. Calibration takes the spread over the corners and ten mismatch samples to 0.45 dB.
+With the code held at its tt value (iip3_uncal bench), lane IIP3 runs from -0.52 dBm at ss_cold to +5.82 dBm at ff_hot, a spread of 6.34 dB. Calibration takes the spread over the corners and ten mismatch samples to 0.37 dB (CI run of commit fbccd48).
 
 ![IIP3 per corner](iip3_corners.png)
 
@@ -107,11 +176,11 @@ niktailcal/model.py predicts the held code, the residual overdrive and the lane 
 
 | Corner | Code, model / circuit | IIP3, model / circuit | Error | Residual overdrive (model) | Closest decision (model) | Decision noise, estimate |
 |---|---|---|---|---|---|---|
-| tt | 22.5 / 22.5 | +1.966 / +1.970 dBm | 0.004 dB | -0.80 mV | 0.089 mV | 0.47 mV |
-| ss_cold | 46.5 / 46.5 | +2.087 / +2.086 dBm | 0.001 dB | +0.11 mV | 1.10 mV | 0.44 mV |
-| ff_hot | 8.5 / 8 | +1.921 / +1.779 dBm | 0.142 dB | +2.66 mV | 0.166 mV | 0.57 mV |
+| tt | 22.5 / 22.5 | +1.966 / +1.970 dBm | 0.004 dB | -0.81 mV | 0.080 mV | 0.47 mV |
+| ss_cold | 46.5 / 46.5 | +2.087 / +2.087 dBm | 0.0003 dB | +0.32 mV | 1.13 mV | 0.44 mV |
+| ff_hot | 8.5 / 8 | +1.921 / +1.775 dBm | 0.146 dB | +2.51 mV | 0.24 mV | 0.57 mV |
 
-The model's agreement limit is 0.5 dB at every corner. The decision noise column includes the StrongARM's own noise, which came in with commit 6b18e31 and left the other columns unchanged. The same bench on commit 061cf86, whose model decks clock the comparator through source resistances, gave the same figures. The decision noise is the root-sum-square of the noise at the comparator's input nodes and the StrongARM's own input-referred noise, both estimates from .noise, because ngspice's devices are silent in transient. The StrongARM's own part is its input pair's density read through the integration window that a transient of the comparator gives (B. Razavi, "The StrongARM Latch", IEEE Solid-State Circuits Magazine, 2015, the section on noise). At tt and ff_hot the closest decision lies within that noise. At ff_hot the whole circuit's two searches summed to 15 where the model's gave 8 + 8, so the circuit holds half an LSB less.
+The table comes from the CI run of commit fbccd48. The model's agreement limit is 0.5 dB at every corner. The decision noise column includes the StrongARM's own noise, which came in with commit 6b18e31 and left the other columns unchanged. The same bench on commit 061cf86, whose model decks clock the comparator through source resistances, gave the same figures. The decision noise is the root-sum-square of the noise at the comparator's input nodes and the StrongARM's own input-referred noise, both estimates from .noise, because ngspice's devices are silent in transient. The StrongARM's own part is its input pair's density read through the integration window that a transient of the comparator gives (B. Razavi, "The StrongARM Latch", IEEE Solid-State Circuits Magazine, 2015, the section on noise). At tt and ff_hot the closest decision lies within that noise. At ff_hot the whole circuit's two searches summed to 15 where the model's gave 8 + 8, so the circuit holds half an LSB less.
 
 `make yield` runs the model over 10,000 mismatch samples at tt (seed 1). The mismatch sizes come from 30-sample block runs, and doc/yield.md lists them with their commands.
 
@@ -126,16 +195,17 @@ The figures are the worst of four lanes in each sample, from `make yield` on com
 
 ## Search logic
 
-The search logic is the same RTL (logic/sar_ctrl.sv) in the analog benches (through d_cosim and Verilator), in its own testbenches and in the flow. The results below come from the same CI run as the electrical characteristics, and the CI run of commit 0e1440e gave the same.
+The search logic is the same RTL (logic/sar_ctrl.sv) in the analog benches (through d_cosim and Verilator), in its own testbenches and in the flow. The results below come from the same CI run as the electrical characteristics.
 
 | Check | Result |
 |---|---|
-| Self-checking Verilator testbench: every target from 0 to 63 LSB in half-LSB steps with ten comparator offsets of both signs, and ready falling at 16 points of a calibration (1366 runs) | 0 failures |
-| Icarus reset test: power-on with ready low, whole searches and one cut short, outputs checked for unknown or floating values at every clock edge | 0 unknown outputs |
+| Self-checking Verilator testbench (1956 runs, 611 passes followed): every search target in half-LSB steps with ten comparator offsets, ready falling at 18 points of a search, restores and passes to nine targets, talarm at 24 points and six offsets within a cycle, pulses and held levels, a second alarm during a pass, alarms with the clock stopped, ready low during a pass and while held, power-on resets at ten points, both rails and the 128-step cap, and 200 runs with seeded offset and noise whose decisions settle inside the sampling window | 0 failures |
+| Icarus reset test: power-on with ready low, searches, restores and passes, outputs checked for unknown or floating values at every clock edge | 0 unknown outputs |
 | OpenROAD flow, sky130_fd_sc_hd: routed DRC, KLayout DRC of the GDS, antenna and unrouted nets | 0 violations |
-| Worst setup slack, ss_n40C_1v60 and ff_n40C_1v95 Liberty, 5% derate, routed parasitics | 4.885 ns |
-| Worst hold slack, same corners and derate | 0.127 ns |
-| Cells and area | 225 cells and 96 tap cells, core 6794 um2 |
+| Worst setup slack, ss_n40C_1v60 and ff_n40C_1v95 Liberty, 5% derate, routed parasitics | 4.748 ns |
+| Worst hold slack, same corners and derate | 0.211 ns |
+| Power at 20 MHz, tt Liberty at 1.80 V, register activity from an RTL run | 79.3 uW held (clock only), 98.6 uW searching |
+| Cells and area | 583 cells and 188 tap cells, core 15146 um2 |
 
 ## Layout
 
@@ -150,16 +220,23 @@ trim_dac and replica are drawn; the other blocks are schematics. The sizes are t
 
 ![replica](replica_layout.png)
 
+## Power sequence
+
+vcalp and vcaln reach the p+ diffusions of the replica's PMOS swap switches, whose n-well is vdd. With vdd held at 0 V and the calibration inputs at their normal levels through 1 kohm, those junctions conduct, and the current leaves through the vdd pin into whatever holds the supply: 676 uA at tt, of which 378 uA comes from vcalp and 298 uA from vcaln, 534 uA at ss_cold and 905 uA at ff_hot (`signoff sim signoff/niktailcal.toml unpowered`, schematic, run when the bench was added in commit 12d8afe) (unpowered bench, schematic). The calibration inputs must therefore stay at or below vdd + 0.3 V at all times. Apply them after vdd and remove them before it, and feed each niktailcal from its own calibration source, so that an unpowered instance cannot load a powered one.
+
 ## Known limits
 
-- The code is set once, at power-up, and is not tracked afterwards. With the code frozen the overdrive moves by about 19% from 27 to 85 C, so a system that warms up a long way after calibration should recalibrate by taking ready low (supply cycling) or by a new power-up.
-- The calibration differential must be applied on vcalp and vcaln, and the clock must run, from power-up until done rises.
-- At ff_hot one decision lies 0.17 mV from the trip point, inside the decision noise estimate, so the held code there moves between 7.5 and 8.5 with the bench and the netlist. The iip3 bench measured +1.78 dBm at code 8 (extracted core) and +1.64 dBm at 7.5 (schematic, design review's extracted-core table).
+- With the code frozen the overdrive rises with temperature, by about 19% from 27 to 85 C, so cooling after a search or a pass is the failing direction: a code held from 27 C leaves the lanes at -0.32 dBm at ss and -40 C (recal bench). The host must raise talarm when the die has cooled (or warmed) since the last search or pass.
+- The calibration differential must be applied on vcalp and vcaln, and the clock must run, whenever busy is high or done is low.
+- At ff_hot one decision lies 0.17 to 0.24 mV from the trip point, inside the decision noise estimate, so the held code there moves between 7.5 and 8.5 with the bench and the netlist. The iip3 bench measured +1.78 dBm at code 8 (extracted core) and +1.64 dBm at 7.5 (schematic, design review's extracted-core table).
 - Output current noise is 0.14 to 0.19% rms of the DC current from 10 kHz to 100 MHz (estimate from .noise), above the specification's 0.1% stretch target. The mirror's input and output devices give most of it.
 - Without calibration the lanes would reach only -0.52 dBm at ss_cold with the tt code, so the IP must not be used with a fixed code.
 - Only trim_dac and replica are drawn and extracted, and then for capacitance only. bias_ref, dist_mirror, strongarm and the kit's standard cells are simulated from their schematics with estimated wire loads.
 - The flow's Liberty files stop at 1.60 and 1.95 V and at -40 and 100 C, and both timing corners use the flow's nominal extraction.
 - ready is undefined below a supply of about 0.56 V, where no kit transistor conducts enough.
+- At the 31.5 to 32 step of a background pass every code line switches, and the skew between the code lines' kit buffers dips the lanes by about 7% for about 10 ns. The step row judges settled currents, so no row covers this, and it is listed in signoff/pending.
+- The search logic draws about 44 uA at 1.8 V while its clock runs (flow bench, tt Liberty), which the analog benches do not see because the logic runs in d_cosim. A host that stops clk while busy is low and done is high saves it.
+- The dip bench drives the logic's kit buffers from its bridge at the nominal supply, so the buffers' inputs sit above their own supply during a dip.
 - The comparator's clock edge lifts its pair drains 0.50 to 0.72 V above vdd for a short time (transient of the model's StrongARM noise deck, schematic strongarm), which forward-biases the reset pfets' drain junctions into the n-well. No row covers this yet, and it is listed in signoff/pending.
 - The comparator's offset sigma is 2.71 mV over 30 samples at tt in its calibration fixture (`make yield`, commit 11824d3), against the 2 mV that the plan budgets. The swapped search cancels it, and the calibrated IIP3 and its spread are met.
 

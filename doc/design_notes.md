@@ -187,7 +187,7 @@ Figures come from benches/replica_switch.sp (`signoff sim signoff/niktailcal.tom
 
 **Step in a B source.** A `u()` of time in a B source that timed the dips stopped the dip deck with "timestep too small". A PWL window replaces it.
 
-**The at-trip dip.** The trip sampled on the dip deck's 0.25 V/us fall reads 37 to 47 mV below the static trip of the por bench, so the dip that ends 20 mV above the sampled trip resets the logic at every corner. It ends in a clean search each time, which the row allows.
+**The at-trip dip.** The trip sampled on the dip deck's 0.25 V/us fall reads 37 to 54 mV below the static trip of the por bench (CI run of commit fbccd48), so the dip that ends 20 mV above the sampled trip resets the logic at every corner. It ends in a clean search each time, which the row allows.
 
 ## Search logic, background pass
 
@@ -208,3 +208,21 @@ Figures come from the logic bench (`signoff sim signoff/niktailcal.toml logic`) 
 ## Flow
 
 **Power from an RTL VCD.** OpenSTA's read_vcd matched only 26 of the 2114 pins of the routed block to the RTL VCD, mostly ports, and the rest took the default activity (249 uW). `set_power_activity -density` counts per library time unit, so rates per second read 51.8 mW. logic/flow/activity.py now gives each register, matched by instance name, its toggle rate per clock period from the RTL run.
+
+## Recal, noise and match benches
+
+Figures in this section come from `signoff sim signoff/niktailcal.toml BENCH` runs while the benches were built, on the circuits between commits fd45208 and e8ee61c (trim_dac and replica extracted, the rest schematic). Those runs were not kept.
+
+**The comparator's clock gate lost its enable.** The first host clock fixture redrew the bench clock through a dac_bridge, with the same 1 ns edges about 3 ns later. The kit's dlclkp_1 in niktailcal_core then dropped its latched enable at every closing edge at ff and 27 C, the comparator never fired, and the power-up held 32 (searches of 63 and 0), where the powerup bench holds 20.5. The fixture now gates the bench's own clock with a latched enable, so that the clock edges keep their timing against the logic.
+
+**Braces in a B source.** `u(time - {a + b})` was read as `time - a + b`, so a stop trigger fired at 4.0 us instead of 4.2 us. The decks write `- {a} - b`.
+
+**Vectors die with their plot.** Codes measured in one transient were gone in the next, and a `.csparam` named talarm clashed with the node talarm, so `$&talarm` gave a whole vector. The decks keep codes in variables with `set`, and the parameter was renamed.
+
+**Sparse solver on the search.** The noise deck's search transient ran for more than 4 minutes at tt under `.options sparse`, which .noise needs. The transient now runs under `option klu`, and the deck switches to `option sparse` before the reset and the noise analysis.
+
+**Step limit against IIP3 accuracy.** In the iip3_uncal deck at tt a 1 ns step limit gives +1.970 dBm, 5 ns reads 0.12 dB low, 2 ns 0.014 dB low and 0.5 ns 0.003 dB high. The recal deck uses 2 ns, which reads 0.01 dB below 1 ns there and saves a third of its CPU time.
+
+**The power-up taken for the pass.** The replica is on from the end of the power-on reset until the search ends, so niktailcal/recal.py first found the power-up's stretch of rep_en and took it for the pass. It now takes the last turn-on.
+
+**Match waiting for the turn-off.** Averaging the lanes 5 to 5.5 us after done, when the replica had turned off, cost about 2 CPU minutes a sample. The turn-off moves every lane alike by less than 0.1% through the shared gate lines (replica_switch bench), so the lanes are now read 1 to 1.5 us after done.

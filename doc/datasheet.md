@@ -60,12 +60,12 @@ The lanes' tail nodes must stay at or above the mirror's compliance (0.30 V at s
 
 ## Calibration sequence
 
-1. The supply ramps up. The power-on reset in bias_ref holds the logic cleared until vdd passes its trip (0.92 to 1.13 V over the corners, rising above falling by about 60 mV) and for a stretch of about 0.3 to 0.45 us after that. The replica tail is enabled from the end of the reset, so its switch ramps while the reference starts.
+1. The supply ramps up. The power-on reset in bias_ref holds the logic cleared until vdd passes its trip (0.92 to 1.13 V over the corners, rising above falling by about 60 mV) and for a stretch of 0.26 to 0.44 us after that (por bench, CI run of commit fbccd48). The replica tail is enabled from the end of the reset, so its switch ramps while the reference starts.
 2. bias_ref starts, and ready rises once the reference is good and the supply is above the supply-good level (1.586 V at its lowest, ss at -40 C with low resistors, from the schematic runs that sized bias_ref, which are in the design notes).
 3. sar_ctrl passes ready through two flops and waits 16 cycles (0.8 us) for the reference, DAC and mirror to settle. The DAC sits at code 32 meanwhile. If load is high at this point, the code takes code_in and half_in instead, done rises and no search runs (restore).
 4. The first search runs from the MSB, five cycles a bit. A trial code is applied on a rising edge and stands for 125 ns, the comparator fires in the low half of the third cycle, and its answer passes two flops before the next trial code is applied.
 5. swap rises, the logic waits 4 cycles, and the second search runs with the comparator's answer inverted.
-6. The logic holds (code1 + code2 + 1) / 2 in half-LSB steps on code0 to code5 and half, raises done, lowers swap and busy, and turns the replica tail off (its switch ramps over about 1 us). range_err rises if either search ended at code 0 or 63.
+6. The logic holds (code1 + code2 + 1) / 2 in half-LSB steps on code0 to code5 and half, raises done, lowers swap and busy, and turns the replica tail off (its switch gate falls over about 4 us). range_err rises if either search ended at code 0 or 63.
 
 done rises 82 cycles (4.1 us) after ready. A calibration completes 4.21 to 4.23 us after the supply reaches 1.62 V on a 1 us ramp, reference start-up included. The comparator input and the code during a calibration at tt are shown below (powerup bench, 1 us supply ramp, extracted trim_dac and replica). The short spikes on the code are the skew between the code lines' buffers.
 

@@ -226,3 +226,5 @@ Figures in this section come from `signoff sim signoff/niktailcal.toml BENCH` ru
 **The power-up taken for the pass.** The replica is on from the end of the power-on reset until the search ends, so niktailcal/recal.py first found the power-up's stretch of rep_en and took it for the pass. It now takes the last turn-on.
 
 **Match waiting for the turn-off.** Averaging the lanes 5 to 5.5 us after done, when the replica had turned off, cost about 2 CPU minutes a sample. The turn-off moves every lane alike by less than 0.1% through the shared gate lines (replica_switch bench), so the lanes are now read 1 to 1.5 us after done.
+
+**An equal rewrite failed the flow's DRC.** The end of a search or pass (serve a pending alarm, or hold the code and power the replica down) is written out six times in sar_ctrl.sv. Folding it into one task gave a design that yosys proved equal to the old one (122 equivalence cells, `equiv_induct`) and that passed the logic bench with 0 failures, but the flow bench then reported 8 KLayout DRC violations on the routed GDS (`signoff sim signoff/niktailcal.toml flow`, against 0 before). The routed result depends on the synthesised netlist's details, so the RTL stays as the CI run of commit fbccd48 checked it, and the fold waits for a look at those violations.

@@ -6,7 +6,7 @@ VLNGGEN := $(shell dirname $$(dirname $$(command -v ngspice)))/share/ngspice/scr
 LOGIC_SO := build/logic/sar_ctrl.so
 LOGIC_SRC := logic/sar_ctrl_cosim.sv logic/sar_ctrl.sv
 
-.PHONY: all logic netlists built-netlists layout layout-png datasheet-plots sim test pytest signoff clean
+.PHONY: all logic netlists built-netlists layout layout-png datasheet-plots sim test pytest signoff cost clean
 
 all: logic
 
@@ -66,6 +66,10 @@ signoff: logic built-netlists layout
 	done; exit $$status
 
 test: pytest signoff
+
+# CPU time of the last signoff run, bench by bench; writes doc/ci_cost.md
+cost:
+	$(PYTHON) -m niktailcal.ci_cost --runs build/signoff --out $(or $(COST_OUT),doc/ci_cost.md)
 
 clean:
 	rm -rf build spec

@@ -17,7 +17,6 @@ IIP3_DECK = ROOT / "benches" / "iip3.sp"
 TOP = "ip/niktailcal.sp"
 
 # the record that the iip3 bench's post step reads, at the deck's output step
-RECORD_START = 7.5e-6
 RECORD_LENGTH = 1e-6
 RECORD_STEP = 0.25e-9
 LANES = 4
@@ -120,13 +119,13 @@ def deck_params(path, names):
 
 
 def two_tone():
-    params = deck_params(IIP3_DECK, ["tone", "f1", "f2", "tone_start"])
+    params = deck_params(IIP3_DECK, ["tone", "f1", "f2", "tone_start", "record_start"])
     return model.TwoTone(
         tone=params["tone"],
         f1=params["f1"],
         f2=params["f2"],
         tone_start=params["tone_start"],
-        record_start=RECORD_START,
+        record_start=params["record_start"],
         record_length=RECORD_LENGTH,
         step=RECORD_STEP,
         level_dbm=LEVEL_DBM,
@@ -243,7 +242,7 @@ def whole_circuit(runner, stimulus):
     try:
         lanes = lane_iip3(
             runner.folder / "twotone.txt", stimulus.f1, stimulus.f2,
-            RECORD_START, RECORD_LENGTH, LANES, LEVEL_DBM,
+            stimulus.record_start, RECORD_LENGTH, LANES, LEVEL_DBM,
         )
     except RecordError as error:
         raise BenchError(f"whole-circuit record: {error}") from None

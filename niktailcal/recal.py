@@ -1,4 +1,4 @@
-"""Lane current steps and replica switching peaks of a background pass."""
+"""Lane current steps, carry glitches and replica switching peaks of a background pass."""
 
 import argparse
 import sys
@@ -65,8 +65,18 @@ def code_changes(time, code, start, stop, dwell):
     return changes
 
 
+def excursion(time, current, start, stop, levels):
+    """Largest distance of the current beyond both levels within (start, stop), in % of their mean."""
+    inside = (time > start) & (time < stop)
+    if not np.any(inside):
+        return 0.0
+    samples = current[inside]
+    beyond = max(np.max(samples) - max(levels), min(levels) - np.min(samples), 0.0)
+    return 100.0 * beyond / (0.5 * sum(levels))
+
+
 def analyse(time, record, period=50e-9, dwell=20e-9, guard=2e-9, settle=100e-9):
-    """Largest step change and switching peak of any lane, in % of its settled current.
+    """Largest step change, carry glitch and switching peak of any lane, in % of its settled current.
 
     The pass is the last stretch with rep_en high, since the replica is on during the power-up
     before it too. A step is a stretch of constant code after rep_en rises, settled over the clock period
@@ -76,6 +86,10 @@ def analyse(time, record, period=50e-9, dwell=20e-9, guard=2e-9, settle=100e-9):
     end against the last step's settled value. The pass may move the code a cycle before
     rep_en falls, so the off window starts settle after the last step. The switch's gate ramps
     over about 1 us, and what it couples into the lanes lasts as long as the ramp.
+
+    The glitch of a step is how far the current leaves the band between the settled levels
+    before and after it, from guard ahead of the code change until guard ahead of the next one.
+    The last step is watched for settle only, because the replica's turn-off follows it.
     """
     lanes = [record[f"lane{lane}"] for lane in range(LANES)]
 
@@ -101,7 +115,10 @@ def analyse(time, record, period=50e-9, dwell=20e-9, guard=2e-9, settle=100e-9):
             raise RecordError(f"the step at {start:.4g} s lasts {stop - start:.3g} s, less than a clock period")
 
     step_pct = 0.0
+    glitch_pct = 0.0
     switch_pct = 0.0
+    watched = [(start, stop) for start, stop in zip(changes[:-1], changes[1:])]
+    watched.append((changes[-1], min(changes[-1] + settle, end)))
     turning_on = (time >= on) & (time < changes[0])
     turning_off = (time >= max(off, changes[-1] + settle)) & (time <= end)
     if not np.any(turning_off):
@@ -113,17 +130,19 @@ def analyse(time, record, period=50e-9, dwell=20e-9, guard=2e-9, settle=100e-9):
             raise RecordError("a lane carries no current during the pass")
         for before, after in zip(settled[:-1], settled[1:]):
             step_pct = max(step_pct, 100.0 * abs(after - before) / before)
+        for (start, stop), before, after in zip(watched, settled[:-1], settled[1:]):
+            glitch_pct = max(glitch_pct, excursion(time, current, start - guard, stop - guard, (before, after)))
 
         switch_pct = max(
             switch_pct,
             100.0 * np.max(np.abs(current[turning_on] - idle)) / idle,
             100.0 * np.max(np.abs(current[turning_off] - settled[-1])) / settled[-1],
         )
-    return {"steps": len(changes), "step_pct": step_pct, "switch_pct": switch_pct}
+    return {"steps": len(changes), "step_pct": step_pct, "glitch_pct": glitch_pct, "switch_pct": switch_pct}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Lane current steps and switching peaks of a background pass")
+    parser = argparse.ArgumentParser(description="Lane current steps, carry glitches and switching peaks of a background pass")
     parser.add_argument("record")
     parser.add_argument("--period", type=float, default=50e-9, help="clock period, s, the settling average")
     parser.add_argument("--dwell", type=float, default=20e-9, help="shortest code that counts as a step, s")
@@ -137,6 +156,7 @@ def main(argv=None):
         return 1
     print(f"pass_steps = {result['steps']}")
     print(f"step_pct = {result['step_pct']:.4f}")
+    print(f"glitch_pct = {result['glitch_pct']:.4f}")
     print(f"switch_pct = {result['switch_pct']:.4f}")
     return 0
 

@@ -56,6 +56,7 @@ def test_steps_of_a_half_lsb():
     assert result["steps"] == 5
     assert result["step_pct"] == pytest.approx(100 * 0.5 / 16.0, rel=1e-3)
     assert result["switch_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["glitch_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_lane_scale_does_not_move_the_figures():
@@ -80,6 +81,39 @@ def test_largest_step_of_any_lane(lane):
     record[f"lane{lane}"] = record[f"lane{lane}"] * np.where((TIME >= 2.25e-6) & (TIME < 2.5e-6), 1.02, 1.0)
     expected = 100 * (17.0 * 1.02 - 16.5) / 16.5
     assert analyse(TIME, record)["step_pct"] == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("lane, sign", [(0, -1.0), (3, 1.0)])
+def test_carry_glitch_of_ten_nanoseconds(lane, sign):
+    record = pass_record()
+    # step 10.5 to 11 at 2.25 us: 16.5 to 17 units, mean 16.75
+    depth = 0.4 * UNIT
+    edge = 16.5 * UNIT if sign < 0 else 17.0 * UNIT
+    record[f"lane{lane}"][(TIME >= 2.252e-6) & (TIME < 2.262e-6)] = edge + sign * depth
+    result = analyse(TIME, record)
+    assert result["glitch_pct"] == pytest.approx(100 * 0.4 / 16.75, rel=1e-6)
+    assert result["step_pct"] == pytest.approx(100 * 0.5 / 16.0, rel=1e-3)
+
+
+def test_largest_glitch_of_several_steps():
+    record = pass_record()
+    record["lane1"][(TIME >= 2.001e-6) & (TIME < 2.011e-6)] = 15.9 * UNIT
+    record["lane2"][(TIME >= 2.751e-6) & (TIME < 2.761e-6)] = 17.7 * UNIT
+    assert analyse(TIME, record)["glitch_pct"] == pytest.approx(100 * 0.2 / 17.25, rel=1e-6)
+
+
+def test_settling_inside_the_band_is_no_glitch():
+    record = pass_record()
+    after = TIME >= 2.5e-6
+    settling = np.where(after, np.exp(-(TIME - 2.5e-6) / 10e-9), 0.0)
+    record["lane0"] = record["lane0"] - 0.5 * UNIT * settling * (TIME < 2.75e-6)
+    assert analyse(TIME, record)["glitch_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_glitch_at_the_last_step():
+    record = pass_record()
+    record["lane0"][(TIME >= 3.003e-6) & (TIME < 3.013e-6)] = 16.8 * UNIT
+    assert analyse(TIME, record)["glitch_pct"] == pytest.approx(100 * 0.2 / 17.25, rel=1e-6)
 
 
 @pytest.mark.parametrize("larger", ["on", "off"])
@@ -163,7 +197,7 @@ def test_cli_prints_the_figures(tmp_path, capsys):
     write_pass(path, pass_record())
     assert main([str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(printed) == {"pass_steps", "step_pct", "switch_pct"}
+    assert set(printed) == {"pass_steps", "step_pct", "glitch_pct", "switch_pct"}
     assert float(printed["step_pct"]) == pytest.approx(3.125, rel=1e-3)
 
 

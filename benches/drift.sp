@@ -1,31 +1,29 @@
-niktailcal overdrive drift: calibrate at 27 C, then hold that code at 85 C
+niktailcal overdrive drift: calibrate at 27 C, then restore that code at 27 C and at 85 C
 .include ip/niktailcal.sp
 .include benches/lib/env.sp
 .include benches/lib/lane_ctle.sp
+.include benches/lib/host_clock.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * KLU, and the XSPICE bridges' default trtol of 1 raised back to 7 (same figures, a quarter of the CPU time)
 * Gear integration, because trapezoidal steps ring on the settled bias currents.
 .options klu xtrtol=7 method=gear
+.param tload=2.4u
 .csparam vsupply={vdd}
+.csparam tload={tload}
 
-* calibration at 27 C, whole circuit
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vlane vddl 0 {vdd}
-Xenv vcm vcalp vcaln clk bench_env
-Xdut vdd 0 clk vcalp vcaln 0 0 0 0 0 0 0 0 0
+Xenv vcm vcalp vcaln clk_free bench_env
+Xclock clk_free busy done clk host_clock
+Xdut vdd 0 clk vcalp vcaln 0 load code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 half_in
 + itail0 itail1 itail2 itail3 done busy range_err code0 code1 code2 code3 code4 code5 half niktailcal
-Xlane0 vddl 0 vcm vcm vcm itail0 out0p out0n lane_ctle
-Xlane1 vddl 0 vcm vcm vcm itail1 out1p out1n lane_ctle
-Xlane2 vddl 0 vcm vcm vcm itail2 out2p out2n lane_ctle
-Xlane3 vddl 0 vcm vcm vcm itail3 out3p out3n lane_ctle
 
-* A second core, unpowered during the calibration, takes the code and is powered up again
-* at each temperature. Its lane sees 100 mV at the gates, and the branch ratio gives the overdrive.
-Vdd_hold vdd_hold 0 0
-* its own calibration inputs: the unpowered core's switch junctions would load vcalp and vcaln
-Vhcalp hcalp 0 0
-Vhcaln hcaln 0 0
+* host restore lines through 1 kohm, set with alter after the search
+Vload_on load_on 0 0
+Vload_window load_window 0 pwl(0 1 {tload} 1 {tload + 2n} 0)
+Bload load_src 0 v = v(load_on) * v(load_window) * v(vdd)
+Rload load_src load 1k
 Vbit0 bit0 0 0
 Vbit1 bit1 0 0
 Vbit2 bit2 0 0
@@ -33,52 +31,71 @@ Vbit3 bit3 0 0
 Vbit4 bit4 0 0
 Vbit5 bit5 0 0
 Vbith bith 0 0
-Bd0 s0 0 v={v(bit0) * v(vdd_hold)}
-Bd1 s1 0 v={v(bit1) * v(vdd_hold)}
-Bd2 s2 0 v={v(bit2) * v(vdd_hold)}
-Bd3 s3 0 v={v(bit3) * v(vdd_hold)}
-Bd4 s4 0 v={v(bit4) * v(vdd_hold)}
-Bd5 s5 0 v={v(bit5) * v(vdd_hold)}
-Bdh sh 0 v={v(bith) * v(vdd_hold)}
-Rd0 s0 h0 1k
-Rd1 s1 h1 1k
-Rd2 s2 h2 1k
-Rd3 s3 h3 1k
-Rd4 s4 h4 1k
-Rd5 s5 h5 1k
-Rdh sh hh 1k
-Xhold vdd_hold 0 0 hcalp hcaln hold0 hold1 hold2 hold3
-+ h0 h1 h2 h3 h4 h5 hh 0 0 0 vdd_hold hclk_l hready_l hpor_l hcmp_l
-+ hcode0 hcode1 hcode2 hcode3 hcode4 hcode5 hhalf niktailcal_core
-Vdiffp dsrcp vcm 0.1
-Vdiffn dsrcn vcm -0.1
-Xhlane vdd_hold 0 vcm dsrcp dsrcn hold0 hout0p hout0n lane_ctle
-Xhlane1 vdd_hold 0 vcm vcm vcm hold1 hout1p hout1n lane_ctle
-Xhlane2 vdd_hold 0 vcm vcm vcm hold2 hout2p hout2n lane_ctle
-Xhlane3 vdd_hold 0 vcm vcm vcm hold3 hout3p hout3n lane_ctle
+Bci0 ci0_src 0 v = v(bit0) * v(vdd)
+Bci1 ci1_src 0 v = v(bit1) * v(vdd)
+Bci2 ci2_src 0 v = v(bit2) * v(vdd)
+Bci3 ci3_src 0 v = v(bit3) * v(vdd)
+Bci4 ci4_src 0 v = v(bit4) * v(vdd)
+Bci5 ci5_src 0 v = v(bit5) * v(vdd)
+Bhi hi_src 0 v = v(bith) * v(vdd)
+Rci0 ci0_src code_in0 1k
+Rci1 ci1_src code_in1 1k
+Rci2 ci2_src code_in2 1k
+Rci3 ci3_src code_in3 1k
+Rci4 ci4_src code_in4 1k
+Rci5 ci5_src code_in5 1k
+Rhi hi_src half_in 1k
+
+* Lane 0 sits at its common mode during the search and gets 100 mV at the gates in the
+* restore runs, where the branch ratio gives the overdrive.
+Vdiffp dsrcp vcm 0
+Vdiffn dsrcn vcm 0
+Xlane0 vddl 0 vcm dsrcp dsrcn itail0 out0p out0n lane_ctle
+Xlane1 vddl 0 vcm vcm vcm itail1 out1p out1n lane_ctle
+Xlane2 vddl 0 vcm vcm vcm itail2 out2p out2n lane_ctle
+Xlane3 vddl 0 vcm vcm vcm itail3 out3p out3n lane_ctle
+
+* Stop triggers. done_seen rises with done while held_end is above 1 ms, and held_over once
+* the time passes held_end.
+Vheld_end held_end 0 1
+Bdone_seen done_seen 0 v = u(v(held_end) - 1m) * u(v(done) - {0.5*vdd})
+Bheld_over held_over 0 v = u(time - v(held_end))
 
 .control
 set num_threads=1
-save v(vdd_hold) v(hout0p) v(hout0n) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
-tran 1n 7u 0 5n
-meas tran tdone when v(done)=0.9 rise=1
 let vh = 0.5 * vsupply
-meas tran vb0 find v(code0) at=6.9u
+
+* search at 27 C; vectors die with their plot, so the code is kept in variables
+save v(done) v(done_seen) v(held_over) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
+stop when v(done_seen) gt 0.5
+stop when v(held_over) gt 0.5
+tran 1n 8u 0 5n
+let tdone = time[length(time) - 1]
+let tcode = tdone + 100n
+set held_done = "$&tdone"
+if tdone lt 7.9u
+  alter Vheld_end dc = $&tcode
+  resume
+end
+meas tran vb0 find v(code0) at=$&tcode
+meas tran vb1 find v(code1) at=$&tcode
+meas tran vb2 find v(code2) at=$&tcode
+meas tran vb3 find v(code3) at=$&tcode
+meas tran vb4 find v(code4) at=$&tcode
+meas tran vb5 find v(code5) at=$&tcode
+meas tran vbh find v(half) at=$&tcode
 let b0 = vb0 gt vh
-meas tran vb1 find v(code1) at=6.9u
 let b1 = vb1 gt vh
-meas tran vb2 find v(code2) at=6.9u
 let b2 = vb2 gt vh
-meas tran vb3 find v(code3) at=6.9u
 let b3 = vb3 gt vh
-meas tran vb4 find v(code4) at=6.9u
 let b4 = vb4 gt vh
-meas tran vb5 find v(code5) at=6.9u
 let b5 = vb5 gt vh
-meas tran vbh find v(half) at=6.9u
 let bh = vbh gt vh
 let code = b0 + 2*b1 + 4*b2 + 8*b3 + 16*b4 + 32*b5 + 0.5*bh
-echo "code = $&code"
+set held_code = "$&code"
+echo "code = $held_code"
+
+* restore runs: the code through load, lane 0 at 100 mV
 alter Vbit0 dc = $&b0
 alter Vbit1 dc = $&b1
 alter Vbit2 dc = $&b2
@@ -86,43 +103,85 @@ alter Vbit3 dc = $&b3
 alter Vbit4 dc = $&b4
 alter Vbit5 dc = $&b5
 alter Vbith dc = $&bh
-alter Vdd_hold dc = $&vsupply
-alter Vhcalp dc = 1.35
-alter Vhcaln dc = 1.25
-option temp = 27
-tran 2n 3u 0 10n
-let load_drop_p = v(vdd_hold) - v(hout0p)
-let load_drop_n = v(vdd_hold) - v(hout0n)
-meas tran drop_p avg load_drop_p from=2.8u to=3u
-meas tran drop_n avg load_drop_n from=2.8u to=3u
-let ratio = drop_n / drop_p
-if drop_p gt drop_n
-  let ratio = drop_p / drop_n
+alter Vload_on dc = 1
+alter Vdiffp dc = 0.1
+alter Vdiffn dc = -0.1
+save v(vddl) v(out0p) v(out0n) v(done) v(done_seen) v(held_over) v(xdut.xcore.xmirror.rep_gate)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
+set sound = 1
+if $held_done gt 6.5u
+  echo "the search did not finish"
+  set sound = 0
 end
-let x = (ratio - 1) / (ratio + 1)
-let vov_27 = 0.1 / sqrt(2 * (1 - sqrt(1 - x * x)))
-echo "27 C: branch ratio $&ratio, overdrive $&vov_27 V"
-set overdrive_27 = "$&vov_27"
 
-option temp = 85
-tran 2n 3u 0 10n
-let load_drop_p = v(vdd_hold) - v(hout0p)
-let load_drop_n = v(vdd_hold) - v(hout0n)
-meas tran drop_p avg load_drop_p from=2.8u to=3u
-meas tran drop_n avg load_drop_n from=2.8u to=3u
-let ratio = drop_n / drop_p
-if drop_p gt drop_n
-  let ratio = drop_p / drop_n
+* Lane 0 is read over 200 ns from 1.5 us after the restore, and the replica tail's gate must
+* be down 1 us before that, so that the replica draws nothing from the shared gate lines.
+foreach temperature 27 85
+  option temp = $temperature
+  alter Vheld_end dc = 1
+  tran 1n 20u 0 10n
+  let trestored = time[length(time) - 1]
+  let tfrom = trestored + 1.5u
+  let tend = tfrom + 0.2u
+  if trestored lt 18u
+    alter Vheld_end dc = $&tend
+    resume
+  end
+  if trestored gt tload
+    echo "$temperature C: the code was not restored while load was high"
+    set sound = 0
+  end
+  let toff = 1
+  let vr0 = -1
+  let vr1 = -1
+  let vr2 = -1
+  let vr3 = -1
+  let vr4 = -1
+  let vr5 = -1
+  let vrh = -1
+  let drop_p = 0
+  let drop_n = 0
+  let gate_off = 0.1 * vsupply
+  meas tran toff when v(xdut.xcore.xmirror.rep_gate)=gate_off fall=1 td=$&trestored
+  if toff gt tfrom - 1u
+    echo "$temperature C: the replica tail was not off 1 us before the reading"
+    set sound = 0
+  end
+  meas tran vr0 find v(code0) at=$&tfrom
+  meas tran vr1 find v(code1) at=$&tfrom
+  meas tran vr2 find v(code2) at=$&tfrom
+  meas tran vr3 find v(code3) at=$&tfrom
+  meas tran vr4 find v(code4) at=$&tfrom
+  meas tran vr5 find v(code5) at=$&tfrom
+  meas tran vrh find v(half) at=$&tfrom
+  let restored = (vr0 gt vh) + 2*(vr1 gt vh) + 4*(vr2 gt vh) + 8*(vr3 gt vh) + 16*(vr4 gt vh) + 32*(vr5 gt vh) + 0.5*(vrh gt vh)
+  if restored ne $held_code
+    echo "$temperature C: restored code $&restored against $held_code"
+    set sound = 0
+  end
+  let load_drop_p = v(vddl) - v(out0p)
+  let load_drop_n = v(vddl) - v(out0n)
+  meas tran drop_p avg load_drop_p from=$&tfrom to=$&tend
+  meas tran drop_n avg load_drop_n from=$&tfrom to=$&tend
+  if drop_p le 0 or drop_n le 0
+    echo "$temperature C: no lane reading"
+    set sound = 0
+    let drop_p = 1
+    let drop_n = 1
+  end
+  let ratio = drop_n / drop_p
+  if drop_p gt drop_n
+    let ratio = drop_p / drop_n
+  end
+  let x = (ratio - 1) / (ratio + 1)
+  let overdrive = 0.1 / sqrt(2 * (1 - sqrt(1 - x * x)))
+  echo "$temperature C: restored at $&trestored s, replica off at $&toff s, branch ratio $&ratio, overdrive $&overdrive V"
+  set overdrive_$temperature = "$&overdrive"
 end
-let x = (ratio - 1) / (ratio + 1)
-let vov_85 = 0.1 / sqrt(2 * (1 - sqrt(1 - x * x)))
-echo "85 C: branch ratio $&ratio, overdrive $&vov_85 V"
-set overdrive_85 = "$&vov_85"
+
 let drift = 100 * abs($overdrive_85 - $overdrive_27) / $overdrive_27
-if tran1.tdone lt 6.5u
+if $sound gt 0
   echo "vov_drift_pct = $&drift"
-else
-  echo "calibration did not finish"
 end
 .endc
 .end

@@ -2,6 +2,7 @@ niktailcal power-up: calibration time, supply current and held code
 .include ip/niktailcal.sp
 .include benches/lib/env.sp
 .include benches/lib/lane_ctle.sp
+.include benches/lib/host_clock.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * KLU, and the XSPICE bridges' default trtol of 1 raised back to 7 (same figures, a quarter of the CPU time)
@@ -11,11 +12,22 @@ niktailcal power-up: calibration time, supply current and held code
 .param tramp=1u
 .param tstop={tramp + 11u}
 .csparam tstop={tstop}
+
+* A slow ramp runs at a 25 ns step limit. The clock's edges still set the steps while it runs,
+* and the stretch between done and the idd window needs no finer step.
+.param step_limit={tramp > 10u ? 25n : 5n}
+.csparam step_limit={step_limit}
 .csparam vsupply={vdd}
 
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 Vlane vddl 0 {vdd}
-Xenv vcm vcalp vcaln clk bench_env
+Xenv vcm vcalp vcaln clk_free bench_env
+
+* The host stops the clock once done is high and starts it again 1.5 us before the end, so the
+* idd window sees the clock running and the held part between carries no clock edges.
+Vclock_back clock_back 0 pwl(0 1 {tstop - 1.5u} 1 {tstop - 1.5u + 10n} 0)
+Bhost_done host_done 0 v = v(done) * v(clock_back)
+Xclock clk_free busy host_done clk host_clock
 Xdut vdd 0 clk vcalp vcaln 0 0 0 0 0 0 0 0 0
 + itail0 itail1 itail2 itail3 done busy range_err code0 code1 code2 code3 code4 code5 half niktailcal
 
@@ -29,7 +41,7 @@ Xlane3 vddl 0 vcm vcm vcm itail3 out3p out3n lane_ctle
 set num_threads=1
 save v(vdd) i(Vdd) i(Vlane) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
 + v(xdut.xcore.inp) v(xdut.xcore.inn) v(xdut.xcore.swap)
-tran 1n $&tstop 0 5n
+tran 1n $&tstop 0 $&step_limit
 let vh = 0.5*vsupply
 let tavg = tstop - 0.2u
 let tidd = tstop - 1u

@@ -79,6 +79,11 @@ clean:
 yield: logic layout
 	$(PYTHON) -m niktailcal.yield_sweep
 
+# frozen-code lane IIP3 after the die cools, for the host's talarm threshold; not run by CI; writes doc/talarm.md
+.PHONY: talarm
+talarm: logic layout
+	$(PYTHON) talarm/run.py
+
 # sar_ctrl through the kit's OpenROAD flow, as the flow bench runs it
 .PHONY: flow
 flow:

@@ -17,6 +17,14 @@ niktailcal background recalibration: code held at 27 C, restored at the corner, 
 .csparam vsupply={vdd}
 .csparam tfrozen={tfrozen}
 .csparam alarm_at={talarm}
+.csparam clock_period={1/fclk}
+
+* Power-up temperature of the held code, and a mode that ends after the frozen-code burst
+* (no fresh power-up, no pass) for make talarm
+.param hold_temp=27
+.param frozen_only=0
+.csparam hold_temp={hold_temp}
+.csparam frozen_only={frozen_only}
 
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vlane vddl 0 {vdd}
@@ -87,11 +95,11 @@ Bpass_over pass_over 0 v = u(v(burst_start) - 1m) * u(time - {talarm} - 100n) * 
 Vrecord_end record_end 0 1
 Brecord_over record_over 0 v = u(time - v(record_end))
 
-* Stop triggers for the power-ups. done_seen rises with done, and held_over 100 ns later once
-* held_end is set. Both are disarmed in the restore run.
+* Stop triggers for the power-ups. done_seen rises with done while held_end is 1, and held_over
+* once time passes held_end. Both are disarmed in the restore run.
 Vheld_end held_end 0 1
 Bdone_seen done_seen 0 v = u(v(held_end) - 1m) * u(v(done) - {0.5*vdd})
-Bheld_over held_over 0 v = u(v(held_end) - 1m) * u(time - v(held_end))
+Bheld_over held_over 0 v = u(time - v(held_end))
 
 * corner temperature, kept before the 27 C run
 Btemp corner_temp 0 v = temper
@@ -103,9 +111,11 @@ let vh = 0.5 * vsupply
 op
 let temperature = v(corner_temp)
 set corner_temp = "$&temperature"
+set hold_temp = "$&hold_temp"
+set frozen_only = "$&frozen_only"
 
-* power-up at 27 C; vectors die with their plot, so the code is kept in variables
-option temp = 27
+* power-up at the hold temperature; vectors die with their plot, so the code is kept in variables
+option temp = $hold_temp
 save v(done) v(done_seen) v(held_over) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
 stop when v(done_seen) gt 0.5
 stop when v(held_over) gt 0.5
@@ -142,11 +152,11 @@ set bith = "$&bh"
 set held_code = "$&code"
 set fresh_code = "$&code"
 set fresh_done = "$&tdone"
-echo "power-up at 27 C: done at $held_done s"
+echo "power-up at $hold_temp C: done at $held_done s"
 
-* fresh power-up at the corner; at 27 C it would repeat the run above
+* fresh power-up at the corner; at the hold temperature it would repeat the run above
 option temp = $corner_temp
-if $corner_temp ne 27
+if $corner_temp ne $hold_temp and $frozen_only eq 0
   alter Vheld_end dc = 1
   tran 1n 8u 0 5n
   let tdone = time[length(time) - 1]
@@ -168,7 +178,7 @@ if $corner_temp ne 27
   echo "fresh power-up at $corner_temp C: done at $fresh_done s"
 end
 
-* restore the 27 C code, frozen-code burst, alarm, pass, second burst
+* restore the held code, frozen-code burst, alarm, pass, second burst
 alter Vbit0 dc = $bit0
 alter Vbit1 dc = $bit1
 alter Vbit2 dc = $bit2
@@ -179,6 +189,14 @@ alter Vbith dc = $bith
 alter Vload_on dc = 1
 alter Valarm_on dc = 1
 alter Vheld_end dc = 0.5m
+
+let clock_high = clock_period / 2 - 1n
+set clock_high = "$&clock_high"
+set clock_period = "$&clock_period"
+if $frozen_only ne 0
+  let frozen_end = tfrozen + 1.5u
+  alter Vrecord_end dc = $&frozen_end
+end
 save v(done) v(busy) v(range_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
 + v(xdut.repen_l) v(talarm) v(pass_over) v(record_over) i(Vs0) i(Vs1) i(Vs2) i(Vs3)
 + v(xlane0.gp) v(xlane0.gn) v(out0p) v(out0n) v(xlane1.gp) v(xlane1.gn) v(out1p) v(out1n)
@@ -190,13 +208,73 @@ stop when v(pass_over) gt 0.5
 stop when v(record_over) gt 0.5
 tran 0.25n 70u 0 2n
 
-* The replica takes about 4 us to turn off after busy falls; the second burst waits 5 us.
+* frozen-code burst over; frozen_only ends here
+let frozen_end = tfrozen + 1.5u
+if $frozen_only ne 0
+  meas tran trestored when v(done)=vh rise=1
+  let sound = 1
+  if $held_done gt 7.9u
+    echo "the power-up at $hold_temp C did not finish"
+    let sound = 0
+  end
+  if trestored gt tfrozen
+    echo "the restored code was not held before the frozen-code burst"
+    let sound = 0
+  end
+  if sound gt 0
+    echo "code_held = $held_code"
+    let vin0 = v(xlane0.gp) - v(xlane0.gn)
+    let vout0 = v(out0p) - v(out0n)
+    let vin1 = v(xlane1.gp) - v(xlane1.gn)
+    let vout1 = v(out1p) - v(out1n)
+    let vin2 = v(xlane2.gp) - v(xlane2.gn)
+    let vout2 = v(out2p) - v(out2n)
+    let vin3 = v(xlane3.gp) - v(xlane3.gn)
+    let vout3 = v(out3p) - v(out3n)
+    set record = $curplot
+    set frozen_from = "$&tfrozen"
+    set frozen_to = "$&frozen_end"
+    setplot new
+    compose time start=$frozen_from stop=$frozen_to step=0.25n
+    setscale time
+    let vin0 = interpolate({$record}.vin0)
+    let vout0 = interpolate({$record}.vout0)
+    let vin1 = interpolate({$record}.vin1)
+    let vout1 = interpolate({$record}.vout1)
+    let vin2 = interpolate({$record}.vin2)
+    let vout2 = interpolate({$record}.vout2)
+    let vin3 = interpolate({$record}.vin3)
+    let vout3 = interpolate({$record}.vout3)
+    set wr_singlescale
+    set wr_vecnames
+    wrdata twotone.txt vin0 vout0 vin1 vout1 vin2 vout2 vin3 vout3
+  end
+else
+
+* The replica takes about 4 us to turn off after busy falls, and the second burst waits 5 us.
+* The host stops its clock while done is high and busy low, and here the bench clock stops
+* with it, three cycles after busy falls until 200 ns before the burst. The gated clock is
+* low either way, so this only saves the time steps that the free clock's edges force. Up to
+* then the run is exactly as it was with a free clock, because the glitch figure at tt moves
+* from 0.22% to 0.30% when the time steps of the pass shift by a fraction of a nanosecond, and
+* the last step's glitch is watched for 100 ns. The burst starts on a rising edge of the clock,
+* where a time step lands, because the pass record ends at the burst's first point and the
+* switching peak must not read the tones.
 let tend_pass = time[length(time) - 1]
-let tburst = tend_pass + 5u
+let tburst = clock_period * (floor((tend_pass + 5u) / clock_period - 0.5) + 1.5)
 let tstop = tburst + 1.5u
+let clock_from = clock_period / 2
+let cycles = floor((tend_pass - clock_from) / clock_period) + 4
+let clock_back = tburst - 200n
+alter @v.xenv.vclk[pulse] = [ 0 $&vsupply $&clock_from 1n 1n $clock_high $clock_period $&cycles ]
 alter Vburst dc = $&tburst
-alter Vrecord_end dc = $&tstop
+alter Vrecord_end dc = $&clock_back
 if tend_pass lt 69u
+  resume
+  let tnow = time[length(time) - 1]
+  let clock_from = clock_period * (floor(tnow / clock_period - 0.5) + 1.5)
+  alter @v.xenv.vclk[pulse] = [ 0 $&vsupply $&clock_from 1n 1n $clock_high $clock_period 0 ]
+  alter Vrecord_end dc = $&tstop
   resume
 end
 
@@ -220,7 +298,7 @@ echo "code_fresh = $fresh_code"
 echo "code_after = $&code_after"
 let sound = 1
 if $held_done gt 7.9u
-  echo "the power-up at 27 C did not finish"
+  echo "the power-up at $hold_temp C did not finish"
   let sound = 0
 end
 if $fresh_done gt 7.9u
@@ -253,7 +331,9 @@ set wr_singlescale
 set wr_vecnames
 wrdata pass.txt code busy rep_en burst lane0 lane1 lane2 lane3
 
-* two-tone record for niktailcal.iip3
+* Two-tone record for niktailcal.iip3: the two bursts alone, each on a uniform 0.25 ns grid.
+* The measurement resamples a record at its median time step, which the clock's edges set
+* for a record taken as it is.
 let vin0 = v(xlane0.gp) - v(xlane0.gn)
 let vout0 = v(out0p) - v(out0n)
 let vin1 = v(xlane1.gp) - v(xlane1.gn)
@@ -262,6 +342,39 @@ let vin2 = v(xlane2.gp) - v(xlane2.gn)
 let vout2 = v(out2p) - v(out2n)
 let vin3 = v(xlane3.gp) - v(xlane3.gn)
 let vout3 = v(out3p) - v(out3n)
+set record = $curplot
+set frozen_from = "$&tfrozen"
+set frozen_to = "$&frozen_end"
+set burst_from = "$&tburst"
+set burst_to = "$&tstop"
+
+setplot new
+compose time start=$frozen_from stop=$frozen_to step=0.25n
+setscale time
+let vin0 = interpolate({$record}.vin0)
+let vout0 = interpolate({$record}.vout0)
+let vin1 = interpolate({$record}.vin1)
+let vout1 = interpolate({$record}.vout1)
+let vin2 = interpolate({$record}.vin2)
+let vout2 = interpolate({$record}.vout2)
+let vin3 = interpolate({$record}.vin3)
+let vout3 = interpolate({$record}.vout3)
 wrdata twotone.txt vin0 vout0 vin1 vout1 vin2 vout2 vin3 vout3
+
+setplot new
+compose time start=$burst_from stop=$burst_to step=0.25n
+setscale time
+let vin0 = interpolate({$record}.vin0)
+let vout0 = interpolate({$record}.vout0)
+let vin1 = interpolate({$record}.vin1)
+let vout1 = interpolate({$record}.vout1)
+let vin2 = interpolate({$record}.vin2)
+let vout2 = interpolate({$record}.vout2)
+let vin3 = interpolate({$record}.vin3)
+let vout3 = interpolate({$record}.vout3)
+unset wr_vecnames
+set appendwrite
+wrdata twotone.txt vin0 vout0 vin1 vout1 vin2 vout2 vin3 vout3
+end
 .endc
 .end

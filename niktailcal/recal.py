@@ -120,7 +120,7 @@ def analyse(time, record, period=50e-9, dwell=20e-9, guard=2e-9, settle=100e-9):
     watched = [(start, stop) for start, stop in zip(changes[:-1], changes[1:])]
     watched.append((changes[-1], min(changes[-1] + settle, end)))
     turning_on = (time >= on) & (time < changes[0])
-    turning_off = (time >= max(off, changes[-1] + settle)) & (time <= end)
+    turning_off = (time >= max(off, changes[-1] + settle)) & (time < end)
     if not np.any(turning_off):
         raise RecordError("the record ends before the replica has turned off")
     for current in lanes:

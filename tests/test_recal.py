@@ -143,6 +143,13 @@ def test_last_step_settling_as_rep_en_falls():
     assert analyse(TIME, record)["switch_pct"] == pytest.approx(0.12, rel=1e-3)
 
 
+def test_second_burst_is_not_a_switching_peak():
+    record = pass_record()
+    for lane in range(4):
+        record[f"lane{lane}"][TIME >= BURST] *= 1.05
+    assert analyse(TIME, record)["switch_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
 def test_code_moving_after_rep_en_falls_fails():
     record = pass_record()
     record["code"][TIME >= 3.5e-6] = 12.0

@@ -69,6 +69,7 @@ let vh = 0.5*vsupply
 * every corner and the code is read at 5.55 us. A stop trigger in the netlist moves the
 * search's time steps, and at ff_hot one decision lies close enough to the trip to follow them.
 save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
++ v(xdut.d0_l) v(xdut.d1_l) v(xdut.d2_l) v(xdut.d3_l) v(xdut.d4_l) v(xdut.d5_l) v(xdut.dh_l)
 tran 0.25n 5.6u 0 1n
 meas tran tdone when v(done)=0.9 rise=1
 meas tran b0 find v(code0) at=5.55u
@@ -78,17 +79,29 @@ meas tran b3 find v(code3) at=5.55u
 meas tran b4 find v(code4) at=5.55u
 meas tran b5 find v(code5) at=5.55u
 meas tran bh find v(half) at=5.55u
-let bit0 = b0 gt vh
-let bit1 = b1 gt vh
-let bit2 = b2 gt vh
-let bit3 = b3 gt vh
-let bit4 = b4 gt vh
-let bit5 = b5 gt vh
-let bith = bh gt vh
-let code = bit0 + 2*bit1 + 4*bit2 + 8*bit3 + 16*bit4 + 32*bit5 + 0.5*bith
+let code = (b0 gt vh) + 2*(b1 gt vh) + 4*(b2 gt vh) + 8*(b3 gt vh) + 16*(b4 gt vh) + 32*(b5 gt vh) + 0.5*(bh gt vh)
 let done_us = tdone * 1e6
 set searched = "$&code"
 set done_at = "$&done_us"
+
+* The restore takes the logic's own code lines, ahead of the kit buffers, because code_in
+* loads the logic's register. The code above is the one that the DAC's lines carry.
+meas tran l0 find v(xdut.d0_l) at=5.55u
+meas tran l1 find v(xdut.d1_l) at=5.55u
+meas tran l2 find v(xdut.d2_l) at=5.55u
+meas tran l3 find v(xdut.d3_l) at=5.55u
+meas tran l4 find v(xdut.d4_l) at=5.55u
+meas tran l5 find v(xdut.d5_l) at=5.55u
+meas tran lh find v(xdut.dh_l) at=5.55u
+let bit0 = l0 gt vh
+let bit1 = l1 gt vh
+let bit2 = l2 gt vh
+let bit3 = l3 gt vh
+let bit4 = l4 gt vh
+let bit5 = l5 gt vh
+let bith = lh gt vh
+let logic_code = bit0 + 2*bit1 + 4*bit2 + 8*bit3 + 16*bit4 + 32*bit5 + 0.5*bith
+set logic_code = "$&logic_code"
 
 * Record run: the searched code restored through load, then the tones. Gear, because the
 * held part under the trapezoidal rule takes 11 to 18 Newton iterations a point at ff_hot.
@@ -103,26 +116,27 @@ alterparam heldh = $&bith
 reset
 option method=gear
 save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
++ v(xdut.d0_l) v(xdut.d1_l) v(xdut.d2_l) v(xdut.d3_l) v(xdut.d4_l) v(xdut.d5_l) v(xdut.dh_l)
 + v(xlane0.gp) v(xlane0.gn) v(out0p) v(out0n) v(xlane1.gp) v(xlane1.gn) v(out1p) v(out1n)
 + v(xlane2.gp) v(xlane2.gn) v(out2p) v(out2n) v(xlane3.gp) v(xlane3.gn) v(out3p) v(out3n)
 tran 0.25n $&record_end 0 1n
 meas tran trestored when v(done)=vh rise=1
-meas tran r0 find v(code0) at=$&tone_start
-meas tran r1 find v(code1) at=$&tone_start
-meas tran r2 find v(code2) at=$&tone_start
-meas tran r3 find v(code3) at=$&tone_start
-meas tran r4 find v(code4) at=$&tone_start
-meas tran r5 find v(code5) at=$&tone_start
-meas tran rh find v(half) at=$&tone_start
+meas tran r0 find v(xdut.d0_l) at=$&tone_start
+meas tran r1 find v(xdut.d1_l) at=$&tone_start
+meas tran r2 find v(xdut.d2_l) at=$&tone_start
+meas tran r3 find v(xdut.d3_l) at=$&tone_start
+meas tran r4 find v(xdut.d4_l) at=$&tone_start
+meas tran r5 find v(xdut.d5_l) at=$&tone_start
+meas tran rh find v(xdut.dh_l) at=$&tone_start
 let restored = (r0 gt vh) + 2*(r1 gt vh) + 4*(r2 gt vh) + 8*(r3 gt vh) + 16*(r4 gt vh) + 32*(r5 gt vh) + 0.5*(rh gt vh)
-echo "searched code $searched, done at $done_at us; restored code $&restored, done at $&trestored s"
+echo "searched code $searched (logic $logic_code), done at $done_at us; restored logic code $&restored, done at $&trestored s"
 if $done_at gt 5.5
   echo "calibration did not finish"
 else
   if trestored gt tone_start
     echo "the restored code was not held before the tones"
   else
-    if abs(restored - $searched) gt 0.1
+    if abs(restored - $logic_code) gt 0.1
       echo "the record run restored another code"
     else
       echo "code = $searched"

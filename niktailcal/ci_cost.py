@@ -30,12 +30,14 @@ class CostError(Exception):
 class Group:
     name: str
     minutes: list = field(default_factory=list)
+    walls: list = field(default_factory=list)
     longest_run: str = ""
 
-    def add(self, run, minutes):
-        if not self.minutes or minutes > max(self.minutes):
+    def add(self, run, wall, threads=1):
+        if not self.walls or wall > max(self.walls):
             self.longest_run = run
-        self.minutes.append(minutes)
+        self.walls.append(wall)
+        self.minutes.append(wall * threads)
 
     @property
     def total(self):
@@ -43,7 +45,7 @@ class Group:
 
     @property
     def longest(self):
-        return max(self.minutes)
+        return max(self.walls)
 
 
 def run_minutes(folder):
@@ -63,8 +65,6 @@ def run_minutes(folder):
 
 def group_name(config, parts):
     """configuration, fault and bench of a run folder; mismatch samples apart from the corners."""
-    if "spec" not in parts:
-        raise CostError(f"{'/'.join(parts)} lies in no spec folder")
     spec = len(parts) - 1 - parts[::-1].index("spec")
     bench = parts[spec + 1]
     run = parts[-1]
@@ -84,11 +84,13 @@ def collect(signoff_root):
                 continue
             folder = marker.parent
             parts = folder.relative_to(config).parts
+            # a fault's own log spans the runs below it, which count one by one
+            if "spec" not in parts:
+                continue
             name = group_name(config.name, parts)
-            minutes = run_minutes(folder)
             bench = name.split(": ", 1)[1].split(",")[0]
-            minutes *= THREADS.get(bench, 1)
-            groups.setdefault(name, Group(name)).add(str(folder.relative_to(signoff_root)), minutes)
+            groups.setdefault(name, Group(name)).add(str(folder.relative_to(signoff_root)),
+                                                     run_minutes(folder), THREADS.get(bench, 1))
             runs += 1
     if not runs:
         raise CostError(f"no run folders under {signoff_root}")
@@ -117,7 +119,8 @@ def report(groups, source, commit):
         "",
         "A run's time is the wall time from its start marker to the last write of its log or of its post "
         "step's log. Every ngspice run "
-        "has one thread, so that is its CPU time. The flow bench runs on two threads and counts twice.",
+        "has one thread, so that is its CPU time. The flow bench runs on two threads, so its CPU time counts "
+        "twice, and its longest run is given in wall time like every other.",
         "",
         "| Bench | Runs | CPU-min | Longest run (min) |",
         "|---|---|---|---|",

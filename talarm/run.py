@@ -11,8 +11,10 @@ from pathlib import Path
 CONFIG = "talarm/niktailcal_talarm.toml"
 BENCH = "talarm"
 PROCESSES = [("tt", "nominal"), ("ss", "high"), ("ff", "low")]
-DIE_TEMPS = [0, -20, -40]
 HOLD_TEMPS = [27, 125]
+# die temperatures below each hold temperature
+DIE_TEMPS = {27: [0, -20, -40], 125: [100, 75, 50, 0, -20, -40]}
+ALL_DIE_TEMPS = sorted({temp for temps in DIE_TEMPS.values() for temp in temps}, reverse=True)
 LANES = 4
 AIM_DBM = 1.0
 
@@ -156,15 +158,15 @@ def write_doc(path, runs, revision, collected):
         "",
         "Worst of the four lanes. The held code is the one that the power-up at the hold temperature holds.",
         "",
-        "| Process | Held at | Held code | " + " | ".join("Die at %d C" % temp for temp in DIE_TEMPS) + " |",
-        "|---|---|---|" + "---|" * len(DIE_TEMPS),
+        "| Process | Held at | Held code | " + " | ".join("Die at %d C" % temp for temp in ALL_DIE_TEMPS) + " |",
+        "|---|---|---|" + "---|" * len(ALL_DIE_TEMPS),
     ]
     for process, _ in PROCESSES:
         for hold in HOLD_TEMPS:
             group = {run.die: run for run in runs if run.process == process and run.hold == hold}
-            codes = sorted({group[temp].code for temp in DIE_TEMPS})
+            codes = sorted({group[temp].code for temp in DIE_TEMPS[hold]})
             code = " or ".join("%g" % value for value in codes)
-            cells = [dbm(worst(group[temp])) for temp in DIE_TEMPS]
+            cells = [dbm(worst(group[temp])) if temp in group else "" for temp in ALL_DIE_TEMPS]
             lines.append("| %s | %d C | %s | %s |" % (process, hold, code, " | ".join(cells)))
 
     lines += [
@@ -174,9 +176,8 @@ def write_doc(path, runs, revision, collected):
         "The fall is counted from the temperature of the last search or pass, and the figure is the",
         "largest fall that still keeps every lane at %+.0f dBm or above. Between two measured points the" % AIM_DBM,
         "crossing is interpolated linearly in temperature, and the measured bracket is given with it.",
-        "A code held at 125 C has no measured point between 125 C and 0 C, so it gives an upper bound",
-        "only. The last column holds for both hold temperatures, and the host should raise talarm",
-        "before the die has cooled by that much.",
+        "The last column holds for both hold temperatures, and the host should raise talarm before",
+        "the die has cooled by that much.",
         "",
         "| Process | Passives | Held at 27 C | Held at 125 C | Both |",
         "|---|---|---|---|---|",
@@ -207,7 +208,7 @@ def main():
     os.chdir(Path(__file__).resolve().parent.parent)
 
     out = Path(arguments.out) / "runs"
-    runs = [Run(process, die, hold, out) for process, _ in PROCESSES for hold in HOLD_TEMPS for die in DIE_TEMPS]
+    runs = [Run(process, die, hold, out) for process, _ in PROCESSES for hold in HOLD_TEMPS for die in DIE_TEMPS[hold]]
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         for run in pool.map(lambda run: execute(run, arguments.collect), runs):
             lanes = " ".join("%.4f" % value for value in run.lanes) or "none"

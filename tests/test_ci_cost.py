@@ -7,7 +7,7 @@ from niktailcal.ci_cost import CostError, collect, main, report
 
 def make_run(root, relative, minutes, command=False, post=0.0):
     folder = root / relative
-    folder.mkdir(parents=True)
+    folder.mkdir(parents=True, exist_ok=True)
     start, end = ("command.log.cmd", "command.log") if command else ("run.log.cmd", "run.log")
     (folder / start).write_text("cd . && ngspice -b run.sp\n")
     (folder / end).write_text("done\n")
@@ -27,7 +27,8 @@ def runs(tmp_path):
     make_run(root, "niktailcal/spec/recal/tt_sample_1", 2.0)
     make_run(root, "niktailcal/spec/logic/tt", 1.0, command=True)
     make_run(root, "niktailcal/spec/flow/tt", 1.5, command=True)
-    make_run(root, "niktailcal/faults/code_lines_crossed/spec/model/ss_cold", 4.5, command=True)
+    make_run(root, "niktailcal/faults/code_lines_crossed/run/spec/model/ss_cold", 4.5, command=True)
+    make_run(root, "niktailcal/faults/code_lines_crossed", 6.0)
     make_run(root, "niktailcal_drawn/spec/dac_block/tt", 0.5)
     return root
 
@@ -44,7 +45,9 @@ def test_groups_add_up(runs):
 
 
 def test_flow_counts_its_two_threads(runs):
-    assert collect(runs)["niktailcal: flow, corners"].total == pytest.approx(3.0)
+    flow = collect(runs)["niktailcal: flow, corners"]
+    assert flow.total == pytest.approx(3.0)
+    assert flow.longest == pytest.approx(1.5)
 
 
 def test_total_and_longest(runs):

@@ -413,3 +413,132 @@ below has its fix and the test or run that covers it.
      - logic_bench, whose comparator model changes its decision inside the sampling window
        and checks that every code change of a pass is one half-LSB and that no code holds a
        mix of bits.
+
+Background recalibration as built, and CI cost
+----------------------------------------------
+
+The landed core with its background pass (commit 817077b) was read as a designer reads it,
+with the pass records of a clean-clone CI run (the E-cases). The plan for cheaper benches and
+for mending the blocks was then reviewed by reading (the F-cases). Each case below has its fix
+and the test or run that covers it. E-1, E-2, F-1, F-2 and F-4 are mended in the next piece of
+work, which also closes D-5; here they gained their rows, which stay in signoff/pending until
+then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E-1
+     - At every pass step where several code lines switch (15.5 to 16, 23.5 to 24, 31.5 to
+       32, and back) the kit buffers switch with skew, the DAC's current passes through an
+       unintended code for a few ns, and the lanes follow for about 10 ns. The step row
+       judges settled currents, so it does not see this.
+     - disturbs the lanes
+     - Keep the DAC's switching out of the lanes (next piece of work). niktailcal/recal.py
+       measures the largest excursion of any lane beyond the settled levels on either side
+       of each step, and the rows recal_glitch and recal_glitch_mismatch hold it to 0.5%.
+     - The recal bench's pass record, every CI corner and the mismatch run; tests in
+       tests/test_recal.py (a clean staircase reads 0, a known 10 ns dip or lift reads its
+       height). CI run of commit cfaef80: 0.22% at tt,
+       7.71% at ss_cold (31.5 to 32) and 6.81% at ff_hot (16 to 15.5), up to 3.20% over
+       the samples (sample 3). Both rows are listed in signoff/pending.
+   * - E-2
+     - The charge that the replica's branch releases as it turns on does not scale with the
+       code, so relative to the lane current the disturbance grows at low codes, which the
+       switching rows (code 22.5 and the code held from 27 C) did not reach.
+     - disturbs the lanes
+     - The replica_switch rows run at the code that a search in the same deck holds and,
+       through ``hold_code``, at 6.5 and 51.5, the ends of the range that the crossings hold.
+       The cancellation or the ramp is sized for the low end in the next piece of work.
+     - replica_switch_on, replica_switch_off and the rows ``*_code_ends`` at every CI corner.
+       CI run of commit cfaef80: at the searched codes
+       (22.5, 46.5 and 8.5) at most 0.093% on and 0.062% off; at code 6.5 0.168%, 0.236%
+       and 0.103% on (tt, ss_cold, ff_hot), so replica_switch_on_code_ends misses at ss_cold
+       and is listed; at 51.5 at most 0.089%.
+   * - E-3
+     - The clean-clone CI run took 280 CPU-minutes (44 minutes on 8 cores), where CI's
+       limit is 120 minutes and a later machine may have 2 cores.
+     - CI cannot land on 2 cores
+     - At most 120 CPU-minutes of simulation and no run over 4 minutes, every row, corner,
+       sample and fault unchanged. The whole-circuit decks now stop once their figures are
+       read, stop the clock where no row judges it, and restore a held code through load
+       where a record needs a fresh transient; each changed deck was shown equal before and
+       after (design notes, CI cost).
+     - doc/ci_cost.md, written by ``make cost`` from the run folders of each CI run. The
+       clean-clone CI run of commit cfaef80 took 199.1 CPU-minutes (30.3 minutes on 8 cores),
+       and its longest run 7.71 minutes (the powerup bench's 100 us ramp; recal at ss_cold
+       and ff_hot about 5.8). The budget is not met, because about 100 runs each search at
+       power-up and the searches are left as they were (one decision at ff_hot lies
+       0.24 mV from the trip and follows any change of the time steps); it stays listed
+       (ci_time), and the attempts are in the design notes (CI cost).
+   * - E-4
+     - The datasheet asked the host to raise talarm "when the die temperature has moved",
+       which an integrator cannot turn into a threshold.
+     - blocks the temperature range in use
+     - ``make talarm`` runs the recal deck's frozen-code IIP3 with codes held from 27 C and
+       125 C at 0, -20 and -40 C (and at 100, 75 and 50 C for the code from 125 C), for tt,
+       ss and ff at 1.62 V, and the datasheet's host duties state the largest fall.
+     - doc/talarm.md (``make talarm``, 27 runs on the recal deck of commit cfaef80, extracted
+       trim_dac and replica): with a code held from 27 C the lanes keep +1 dBm for a fall of
+       about 27 C (ss), 29 C (tt) and 30 C (ff), with one held from 125 C for about 33 to
+       37 C, interpolated between measured falls. The datasheet asks the host to raise talarm
+       before a fall of 25 C, where every measured point keeps +1.01 dBm or more.
+   * - F-1
+     - A filter on the lanes' gate line hangs its capacitor on iin, where the replica's
+       mirror units sit, so a trial step arrives in two parts and about 7% of it is still
+       missing at the decision at ss_cold.
+     - risks the held code
+     - E-1 is mended at the DAC, so that nothing loads iin; a filter stays only where the
+       settle bench shows its slow part below 0.05 LSB at the decision.
+     - Open until the next piece of work, with the settle bench at ss_cold and ff_hot and the
+       recal code rows.
+   * - F-2
+     - The switch's ramp currents are copied from iin, so at code 6.5 the turn-on and
+       turn-off take about twice as long, the old bench's fixed windows cut the ramps short,
+       and the pass's 6 us wait is shorter than the turn-on.
+     - risks a decision on a replica still turning on
+     - The replica_switch bench places each edge from the measured gate crossing
+       (``stop when``), a ramp that does not finish within 20 us prints no figure, and the
+       bench prints the turn-on time beside the 6 us wait (``switch_turn_on_us``,
+       ``pass_wait_us``). The ramp or the wait is sized in the next piece of work.
+     - The replica_switch rows at every CI corner and code. CI run of commit cfaef80:
+       ``switch_turn_on_us`` 3.87 us at tt (22.5), 2.26 us at ss_cold (46.5) and 6.51 us at
+       ff_hot (8.5), 6.63, 5.32 and 7.08 us at code 6.5 and 2.14 to 2.81 us at 51.5, against
+       the 6 us wait. Every ramp finished inside its window. The waits longer than 6 us stay
+       listed with replica_switch_on_code_ends.
+   * - F-3
+     - A pass recorded at a coarser step limit would under-resolve a 10 ns glitch.
+     - misstates a figure
+     - The pass keeps its 2 ns limit, and the recal deck's before-and-after table carries the
+       glitch and switching figures against a run at 0.5 ns.
+     - The design notes' recal table: at tt, ss_cold, ff_hot and sample 3 (the largest glitch
+       of ten) the new deck reads the old deck's glitch and switching figures exactly. With
+       the pass at 0.5 ns the glitch reads 0.25, 6.01, 6.91 and 3.45%, against 0.22, 7.71,
+       6.81 and 3.20% at 2 ns, so the figure is not converged at 2 ns to better than about
+       1.7 points.
+   * - F-4
+     - The logic changes every code bit in one event through one bridge, so matched code-line
+       drivers would be judged without the skew of real flops.
+     - hides E-1's cause
+     - A register of identical kit flops clocked from one buffer between the logic and the
+       code-line drivers (next piece of work).
+     - Open until the next piece of work, with the glitch rows on that core.
+   * - F-5
+     - sar_ctrl restores code_in whenever load is high when ready first rises after a power-on
+       reset, so a host that leaves load high through a deep dip gets the stored code back
+       with done high and no pass.
+     - risks a stale code after a dip
+     - The datasheet states the protocol: load is a pulse that the host drops once done
+       rises, and a host that restores at another temperature than the stored code's raises
+       talarm with load. Every deck that restores drives load as a window closed before any
+       dip.
+     - The dip bench's case E, a dip to 0.80 V with load held high and code_in 4 LSB above the
+       searched code. CI run of commit cfaef80: at every corner
+       the stored code came back with done high and no search, 0.009 to 0.129 us after vdd
+       was back at 1.62 V. At tt a pass followed, because ready fell once more after the dip
+       (listed as ready_glitch_after_deep_dip).

@@ -67,7 +67,7 @@ The replica is one long strip because its 76 resistor units sit in two rows, one
 
 ## Results
 
-The figures below come from the clean-clone run of .ci/run (`make test`) on commit fbccd48, whose table `signoff run` writes to build/signoff/niktailcal/spec/table.md. trim_dac and replica are simulated from their extracted netlists (capacitance only) in every bench that holds them, while bias_ref, dist_mirror, strongarm and the kit's standard cells stay schematic with estimated wire loads. signoff's table reads "met on the schematic" for every analog row, because every bench also holds cells that are simulated from their schematics. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and the mismatch runs use fixed seeds at tt.
+The figures below come from the clean-clone run of .ci/run (`make test`) on commit cfaef80, whose table `signoff run` writes to build/signoff/niktailcal/spec/table.md. trim_dac and replica are simulated from their extracted netlists (capacitance only) in every bench that holds them, while bias_ref, dist_mirror, strongarm and the kit's standard cells stay schematic with estimated wire loads. signoff's table reads "met on the schematic" for every analog row, because every bench also holds cells that are simulated from their schematics. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and the mismatch runs use fixed seeds at tt.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -89,12 +89,14 @@ The figures below come from the clean-clone run of .ci/run (`make test`) on comm
 | Worst setup slack, slow and fast, 5% derate | at least 0 ns | 4.748 ns | | met, routed |
 | Worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.211 ns | | met, routed |
 | Cascode margins at the crossings that the corners reach (three project rows) | at least 50 mV | 111 mV | ff_hot at -40 C | met, extracted core |
-| Lane IIP3 after a background pass, code held at 27 C (project rows) | at least +1 dBm | +1.92 dBm | ff_hot; +1.94 dBm over 10 samples | met, extracted core |
+| Lane IIP3 after a background pass, code held at 27 C (project rows) | at least +1 dBm | +1.92 dBm | ff_hot; +1.93 dBm over 10 samples | met, extracted core |
 | Held code after the pass against a fresh power-up (project rows) | at most 0.5 LSB | 0.5 LSB | tt and four samples | met, extracted core |
 | talarm to the end of the pass (project rows) | at most 50 us | 18.4 us | ss_cold | met, extracted core |
 | Largest lane current step during a pass (project rows) | at most 5% | 3.84% | ff_hot | met, extracted core |
 | Lane current peak while the replica tail turns on or off, recal (project rows) | at most 0.2% | 0.12% | ss_cold | met, extracted core |
-| Same, core at a held code (replica_switch, on and off) | at most 0.2% | 0.12% (on), 0.08% (off) | ss_cold | met, extracted core |
+| Largest lane excursion beyond the settled levels at a pass step (project rows) | at most 0.5% | 7.71% | ss_cold; 3.20% over 10 samples | missed, listed |
+| Same as the recal peak, core at the searched code (replica_switch, on and off) | at most 0.2% | 0.093% (on), 0.062% (off) | ss_cold, tt | met, extracted core |
+| Same, codes 6.5 and 51.5 held (project rows) | at most 0.2% | 0.236% (on), 0.165% (off) | ss_cold, code 6.5 | on missed, listed |
 | Code change after a dip to 1.30 V, clock running and stopped (project rows) | 0 | 0 | every corner | met, extracted core |
 | Lane error 1 us after vdd is back above 1.62 V (project rows) | at most 10% | 0.080% | ss_cold, clock running | met, extracted core |
 | Fresh search after a dip below the power-on trip (project rows) | within 5 us, same code | 4.46 us, code unchanged | tt | met, extracted core |
@@ -103,7 +105,7 @@ The figures below come from the clean-clone run of .ci/run (`make test`) on comm
 | Overdrive drift from 27 to 85 C, code frozen | at most 25% (stretch) | 19.3% | ff_hot | met, extracted core |
 | Output current noise at the searched code, 10 kHz to 100 MHz, estimate from .noise | at most 0.1% (stretch) | 0.198% | ff_hot | missed, extracted core |
 
-The held codes are 22.5 at tt, 46.5 at ss_cold and 8 at ff_hot, and the error model predicts 22.5, 46.5 and 8.5. With the code frozen from a power-up at 27 C, the lanes read +1.95 dBm at tt, -0.32 dBm at ss_cold (-40 C) and +5.30 dBm at ff_hot (125 C) at the corners' temperatures (recal bench, printed only), and the background pass brings them back to +1.92 to +2.07 dBm. The supply current falls from 148 uA to 88.3 uA at tt because the replica tail and the comparator are off once the code is held; the search logic's own power, which the Verilated logic does not draw in the analog benches, is 79.3 uW held (clock running) and 98.6 uW searching at 20 MHz (flow bench, routed, tt Liberty), about 44 and 55 uA at 1.8 V, and nothing with the clock stopped. The drawn cells pass DRC and LVS in signoff/niktailcal_drawn.toml (SIGNOFF PASS in the same run), with their block rows at every corner: the DAC's ratio of the currents at codes 46 and 17.5 lies within 0.21% of the device-count ratio (limit 1%), and the replica trips within 0.02% of the 23:8 branch ratio (limit 1%). signoff/niktailcal.toml ended SIGNOFF PASS in the same run, with its stretch rows printed. All five planted faults are caught: a lane of dist_mirror with one unit missing fails iip3 (+0.91 dBm at ff_hot), code bits 4 and 5 crossed at the top level fail model_iip3 at ss_cold (1.64 dB), the held mean without its rounding term and a pass that steps a whole LSB fail logic_bench (1810 and 1684 failures), and a replica tap wired one unit off fails LVS. 
+The held codes are 22.5 at tt, 46.5 at ss_cold and 8 at ff_hot, and the error model predicts 22.5, 46.5 and 8.5. With the code frozen from a power-up at 27 C, the lanes read +1.96 dBm at tt, -0.32 dBm at ss_cold (-40 C) and +5.30 dBm at ff_hot (125 C) at the corners' temperatures (recal bench, printed only), and the background pass brings them back to +1.92 to +2.07 dBm. The supply current falls from 148 uA to 88.3 uA at tt because the replica tail and the comparator are off once the code is held; the search logic's own power, which the Verilated logic does not draw in the analog benches, is 79.3 uW held (clock running) and 98.6 uW searching at 20 MHz (flow bench, routed, tt Liberty), about 44 and 55 uA at 1.8 V, and nothing with the clock stopped. The drawn cells pass DRC and LVS in signoff/niktailcal_drawn.toml (SIGNOFF PASS in the same run), with their block rows at every corner: the DAC's ratio of the currents at codes 46 and 17.5 lies within 0.21% of the device-count ratio (limit 1%), and the replica trips within 0.02% of the 23:8 branch ratio (limit 1%). signoff/niktailcal.toml ended SIGNOFF OPEN in the same run: every row that missed stands in signoff/pending (the glitch rows, the switching row at code 6.5 and the stretch rows), and everything else passed. All five planted faults are caught: a lane of dist_mirror with one unit missing fails iip3 (+0.91 dBm at ff_hot), code bits 4 and 5 crossed at the top level fail model_iip3 at ss_cold (1.63 dB), the held mean without its rounding term and a pass that steps a whole LSB fail logic_bench (1810 and 1684 failures), and a replica tap wired one unit off fails LVS. 
 
 The datasheet, doc/datasheet.md, gives the electrical characteristics over the corners, the calibration sequence and the yield. `make yield` runs the error model over 10,000 mismatch samples and writes doc/yield.md.
 
@@ -129,17 +131,19 @@ Besides signoff, the checks use ngspice, Verilator, Icarus Verilog, Magic, Netge
 | `make yield` | the error model's mismatch-yield sweep, 10,000 samples at tt, about 7 minutes; writes doc/yield.md |
 | `make datasheet-plots` | redraws the datasheet's plots from the last signoff run and doc/yield_histogram.csv |
 | `make crossings` | the crossings, about 5 minutes on 8 cores |
+| `make talarm` | frozen-code lane IIP3 after the die cools, codes held from 27 C and 125 C, tt, ss and ff at 1.62 V, 27 runs; writes doc/talarm.md |
+| `make cost` | CPU time of the last `signoff run`, bench by bench, from its run folders; writes doc/ci_cost.md |
 
-`make test` is what CI runs (.ci/run installs what it needs first). In the clean-clone CI run of commit fbccd48 on this machine (8 cores) `make test` took 72.7 minutes, of which signoff/niktailcal.toml's rows took 63.4 and its four planted faults 8.5, against the 30 minutes that the specification aims at; signoff/pending lists it (ci_time). Most of the time goes to the whole-circuit benches that power up and search: a 1 us-ramp whole-circuit run at tt takes about 2 CPU minutes, a recal run 4 to 9 and a dip run about 8.
+`make test` is what CI runs (.ci/run installs what it needs first, and prints the cost record at the end). In the clean-clone CI run of commit cfaef80 on this machine (8 cores) `make test` took 30.3 minutes, and its simulations cost 199.1 CPU-minutes with the longest run at 7.71 minutes (doc/ci_cost.md, from `make cost` on that run's folders), against the budget of 120 CPU-minutes and 4 minutes a run; a clean-clone run of commit 817077b took 44.4 minutes and 280 CPU-minutes. Almost every whole-circuit run searches at power-up, for 40 to 60 s of CPU, and those searches are left as they were, so signoff/pending still lists the budget (ci_time). The longest runs are the powerup bench's 100 us ramp and the recal runs at ss_cold and ff_hot.
 
 The IIP3 measurement (niktailcal/iip3.py) is product code: it reads the bench's two-tone record, takes a coherent single-bin DFT at the tones and the IM3 sidebands, and returns P_IIP3 = P_s + (P_out - P_IM,out) / 2 for the worse sideband, with P_s the power of one tone in the 100 ohm differential shunt. It fails when a tone arrives more than 0.5 dB from the level that the bench states (-10 dBm).
 
 The error model (niktailcal/model.py) is product code too. Its bench, niktailcal/model_bench.py, simulates the replica with the comparator's flip points, the DAC and mirror at nine codes, and the lane pair's DC transfer at the predicted tail current, all at the corner under test, and then runs the iip3 deck once on the whole circuit. The model runs the same -10 dBm two-tone through the lane's DC transfer and measures it with niktailcal/iip3.py. tests/test_model.py holds its known answers.
 
-The recal bench's step and switching figures come from niktailcal/recal.py, which reads the bench's record of the code, rep_en and the four lane currents through a pass, with its tests in tests/test_recal.py.
+The recal bench's step, glitch and switching figures come from niktailcal/recal.py, which reads the bench's record of the code, rep_en and the four lane currents through a pass, with its tests in tests/test_recal.py.
 
 The search logic's testbench and reset test are in logic/tb/, and its flow (config.mk, constraint.sdc, run.py, and the activity reader activity.py with power_tb.sv for the power figures) in logic/flow/.
 
 ## Documents
 
-doc/datasheet.md is the datasheet. doc/design_review.rst holds the review of the plan and what covers each case. doc/design_notes.md keeps the design failures met on the way, with their causes and fixes.
+doc/datasheet.md is the datasheet. doc/design_review.rst holds the review of the plan and what covers each case. doc/design_notes.md keeps the design failures met on the way, with their causes and fixes. doc/talarm.md (`make talarm`) holds the frozen-code IIP3 behind the host's talarm threshold, and doc/ci_cost.md (`make cost`) the CPU time of the CI run named in it. Both are generated; edit their scripts.

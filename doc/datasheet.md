@@ -89,7 +89,9 @@ A talarm rising edge sets a pending flag asynchronously, and busy rises at once,
 
 The first decision of a pass comes in the cycle that starts at the 125th rising edge of clk after the talarm edge, and each half-LSB step takes 5 cycles (250 ns). A pass that would step past code 0 or 63.5, or that reaches 128 steps, ends at once with range_err high and holds the code it has. range_err clears at the next search or pass that ends normally.
 
-A pass at ss_cold after a code held from 27 C is shown below (recal bench, CI run of commit fbccd48, extracted trim_dac and replica). The code walks up one half-LSB a step from 24.5 to the flips near 46.5 (46 steps in all) and holds 46.5, the code of a fresh power-up at -40 C. The short dip of the lane current near 16.4 us is the 31.5 to 32 step, where every code line switches and the skew between their buffers shows for about 10 ns.
+A pass at ss_cold after a code held from 27 C is shown below (recal bench, CI run of commit fbccd48, extracted trim_dac and replica). The code walks up one half-LSB a step from 24.5 to the flips near 46.5 (46 steps in all) and holds 46.5, the code of a fresh power-up at -40 C. The short dip of the lane current near 16.4 us is the 31.5 to 32 step, where every code line switches and the skew between their buffers shows for about 10 ns. That excursion beyond the settled levels on either side of a step is the glitch figure, which the project holds to 0.5%. It reads 7.71% at ss_cold, 6.81% at ff_hot and up to 3.20% over the ten mismatch samples, against 0.22% at tt, where the pass moves only three steps (recal bench, CI run of commit cfaef80), so the lanes do feel the carry steps of a pass today (listed in signoff/pending).
+
+The switch's ramp currents are copied from iin, so the replica turns on more slowly at low codes. Its gate reaches 90% of the supply 3.9 us after rep_en rises at tt's held code 22.5 and 2.3 us at ss_cold's 46.5, but 6.5 us at ff_hot's 8.5 and 5.3 to 7.1 us at code 6.5 (replica_switch bench with done high, CI run of commit cfaef80). Where that is longer than the 6 us that the pass waits, the first decisions of a pass can come while the replica is still turning on. This is listed in signoff/pending with the switching figure at code 6.5.
 
 ![background pass](recal_pass.png)
 
@@ -100,8 +102,8 @@ A dip that stays above the power-on reset's trip keeps the code. ready falls onc
 ### Host duties
 
 - Run clk and apply the calibration differential on vcalp and vcaln whenever busy is high or done is low. clk may be stopped otherwise.
-- Raise talarm when the die temperature has moved since the last search or pass. Cooling after calibration is the failing direction (below).
-- To restore a stored code at power-up, hold load high with code_in and half_in set until done rises.
+- Raise talarm before the die has cooled by 25 C since the last search or pass. Cooling is the failing direction, and the figures are in the section on background recalibration below.
+- To restore a stored code at power-up, set code_in and half_in and drive load as a pulse: high from the start of the supply ramp, and low again once done has risen. If the stored code was held at another die temperature than the present one, raise talarm together with load. The logic restores the code first and then serves the alarm with a pass.
 - Apply vcalp and vcaln only while vdd is up (power sequence, below).
 
 ## Electrical characteristics
@@ -142,6 +144,20 @@ Each corner's recal bench powers up at 27 C, restores that code at the corner's 
 
 The after-pass code lies within half an LSB of the fresh power-up's in every run, and exactly on it at ss_cold, ff_hot and six of the ten samples. At tt and in four samples the pass holds half an LSB above the search, because the pass rounds the mean of two half-LSB flips where the search rounds two whole-LSB codes. The frozen-code figures show the failing direction: a code held from 27 C leaves -0.32 dBm at -40 C (ss), while heating to 125 C (ff) raises the IIP3. The switching peak is the largest lane current change from rep_en rising to the first step and from rep_en falling to the end of the record, and the step is the largest change of a lane's settled current from one step to the next. The largest step is a half-LSB at the lowest code. At ff_hot the walk goes down from 20.5 to 8.5, where a half-LSB is about 3.6% of the lane current.
 
+### When to raise talarm
+
+A held code keeps the lane tails where the last search or pass left them, so the lanes lose IIP3 as the die cools. `make talarm` powers up at a hold temperature, restores that code at a colder die temperature and measures the lanes with the code frozen, at 1.62 V (the low end of the supply) for tt, ss and ff. doc/talarm.md holds its table.
+
+| Process, 1.62 V | Code held from 27 C | Code held from 125 C |
+|---|---|---|
+| tt | about 29 C (+1.08 dBm after 27 C, +0.40 dBm after 47 C) | about 37 C (+1.25 dBm after 25 C, +0.72 dBm after 50 C) |
+| ss | about 27 C (+1.01 dBm after 27 C, +0.34 dBm after 47 C) | about 33 C (+1.16 dBm after 25 C, +0.64 dBm after 50 C) |
+| ff | about 30 C (+1.11 dBm after 27 C, +0.42 dBm after 47 C) | about 33 C (+1.17 dBm after 25 C, +0.65 dBm after 50 C) |
+
+The table gives the largest fall in die temperature that keeps every lane at +1 dBm or above, interpolated linearly between the two measured falls beside it (worst lane, `make talarm` on the recal deck of commit cfaef80, extracted trim_dac and replica). Every measured fall of 25 or 27 C keeps +1.01 dBm or more.
+
+The host must therefore raise talarm before the die has cooled by 25 C since the last search or pass, a little inside the 27 C that ss allows after a calibration at 27 C. Warming raises the IIP3 and needs no alarm for it.
+
 ## Supply dips and power-on reset
 
 | Figure | tt | ss_cold | ff_hot | Limit |
@@ -159,6 +175,8 @@ The after-pass code lies within half an LSB of the fresh power-up's in every run
 | Power-on reset stretch after the rising trip | 0.34 us | 0.44 us | 0.26 us | |
 
 Every figure above comes from the dip and por benches in the CI run of commit fbccd48 (extracted trim_dac and replica, schematic bias_ref). Over 30 mismatch samples at tt the rising trip lies between 1.031 and 1.076 V and the falling one between 0.969 and 1.005 V, with 54 to 72 mV of hysteresis. The detector draws about 3 uA. The dip bench runs one transient at each corner: a power-up, a dip to 1.30 V with the clock running, the same with the clock stopped, a slow dip to 0.80 V, and a dip whose bottom lies 20 mV above the trip sampled in the slow dip. Every dip falls in 1 us, stays 1 us and rises in 1 us. The trip sampled on the slow dip's 0.25 V/us fall reads 37 to 54 mV below the static trip of the por bench, so the last dip reached the static trip at every corner and ended in a reset and a clean search, never in another code.
+
+A restore follows load's level, not its edge. The dip bench's last case holds load high through a slow dip to 0.80 V, with code_in 4 LSB above the corner's searched code (26.5, 50.5 and 12.5). At every corner the power-on reset clears the logic and the logic restores code_in again as soon as ready rises, with done high and no search: done rose 0.009 us (tt), 0.129 us (ss_cold) and 0.083 us (ff_hot) after vdd was back at 1.62 V (dip bench, CI run of commit cfaef80). A host that leaves load high through a deep dip therefore gets its stored code back whatever the die temperature is now, which is why load must be a pulse. At tt a background pass followed that restore, because ready fell once more for about 35 ns some 0.37 us after vdd returned, while the reference was still settling. The same second fall of ready restarts the wait after ready in the fresh search after a deep dip, which is why that search ends about 0.4 us later at tt than at ss_cold and ff_hot. It is listed in signoff/pending.
 
 ## Calibrated against uncalibrated IIP3
 
@@ -226,7 +244,7 @@ vcalp and vcaln reach the p+ diffusions of the replica's PMOS swap switches, who
 
 ## Known limits
 
-- With the code frozen the overdrive rises with temperature, by about 19% from 27 to 85 C, so cooling after a search or a pass is the failing direction: a code held from 27 C leaves the lanes at -0.32 dBm at ss and -40 C (recal bench). The host must raise talarm when the die has cooled (or warmed) since the last search or pass.
+- With the code frozen the overdrive rises with temperature, by about 19% from 27 to 85 C, so cooling after a search or a pass is the failing direction: a code held from 27 C leaves the lanes at -0.32 dBm at ss and -40 C (recal bench). The host must raise talarm before the die has cooled by 25 C (host duties).
 - The calibration differential must be applied on vcalp and vcaln, and the clock must run, whenever busy is high or done is low.
 - At ff_hot one decision lies 0.17 to 0.24 mV from the trip point, inside the decision noise estimate, so the held code there moves between 7.5 and 8.5 with the bench and the netlist. The iip3 bench measured +1.78 dBm at code 8 (extracted core) and +1.64 dBm at 7.5 (schematic, design review's extracted-core table).
 - Output current noise is 0.14 to 0.19% rms of the DC current from 10 kHz to 100 MHz (estimate from .noise), above the specification's 0.1% stretch target. The mirror's input and output devices give most of it.
@@ -234,7 +252,9 @@ vcalp and vcaln reach the p+ diffusions of the replica's PMOS swap switches, who
 - Only trim_dac and replica are drawn and extracted, and then for capacitance only. bias_ref, dist_mirror, strongarm and the kit's standard cells are simulated from their schematics with estimated wire loads.
 - The flow's Liberty files stop at 1.60 and 1.95 V and at -40 and 100 C, and both timing corners use the flow's nominal extraction.
 - ready is undefined below a supply of about 0.56 V, where no kit transistor conducts enough.
-- At the 31.5 to 32 step of a background pass every code line switches, and the skew between the code lines' kit buffers dips the lanes by about 7% for about 10 ns. The step row judges settled currents, so no row covers this, and it is listed in signoff/pending.
+- At the carry steps of a background pass (15.5 to 16, 23.5 to 24, 31.5 to 32) several code lines switch, and the skew between their kit buffers takes the lanes outside the band between their settled levels for about 10 ns, by up to 7.71% (ss_cold) against the 0.5% of the glitch rows, which are listed in signoff/pending.
+- At low codes the replica's switch turns on more slowly than the pass's 6 us wait (6.5 us at ff_hot's code 8.5, 6.6 and 7.1 us at code 6.5 at tt and ff_hot), and at code 6.5 and ss_cold its turn-on moves the lanes 0.236% against the 0.2% of the switching rows (listed in signoff/pending).
+- After a dip below the power-on trip, ready falls once more for about 35 ns at tt while the reference settles, which restarts the wait after ready and, after a restore with load still high, starts a pass (dip bench, listed in signoff/pending).
 - The search logic draws about 44 uA at 1.8 V while its clock runs (flow bench, tt Liberty), which the analog benches do not see because the logic runs in d_cosim. A host that stops clk while busy is low and done is high saves it.
 - The dip bench drives the logic's kit buffers from its bridge at the nominal supply, so the buffers' inputs sit above their own supply during a dip.
 - The comparator's clock edge lifts its pair drains 0.50 to 0.72 V above vdd for a short time (transient of the model's StrongARM noise deck, schematic strongarm), which forward-biases the reset pfets' drain junctions into the n-well. No row covers this yet, and it is listed in signoff/pending.

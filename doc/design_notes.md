@@ -228,3 +228,143 @@ Figures in this section come from `signoff sim signoff/niktailcal.toml BENCH` ru
 **Match waiting for the turn-off.** Averaging the lanes 5 to 5.5 us after done, when the replica had turned off, cost about 2 CPU minutes a sample. The turn-off moves every lane alike by less than 0.1% through the shared gate lines (replica_switch bench), so the lanes are now read 1 to 1.5 us after done.
 
 **An equal rewrite failed the flow's DRC.** The end of a search or pass (serve a pending alarm, or hold the code and power the replica down) is written out six times in sar_ctrl.sv. Folding it into one task gave a design that yosys proved equal to the old one (122 equivalence cells, `equiv_induct`) and that passed the logic bench with 0 failures, but the flow bench then reported 8 KLayout DRC violations on the routed GDS (`signoff sim signoff/niktailcal.toml flow`, against 0 before). The routed result depends on the synthesised netlist's details, so the RTL stays as the CI run of commit fbccd48 checked it, and the fold waits for a look at those violations.
+## CI cost
+
+The whole-circuit benches were made cheaper with their figures held. Each changed deck was run before and after at tt, ss_cold, ff_hot and, where its rows have samples, at mismatch sample 1 (`signoff sim signoff/niktailcal.toml BENCH`, trim_dac and replica extracted, the rest schematic). The old decks ran from a copy of commit 817077b with the same build. The rule was codes equal, lane IIP3 within 0.02 dB, currents and ratios within 0.05%, and times within 10 ns; a deck that moved a figure more kept its old form. The machine ran 8 to 10 simulations on 8 cores at the time, so wall times per run read up to 30% high and vary by as much. Where a table gives CPU seconds, they come from `/usr/bin/time` on a copy of the run folder.
+
+The clean-clone CI run of commit cfaef80 cost 199.1 CPU-minutes (doc/ci_cost.md), against 280 in the clean-clone run of commit 817077b, and `make test` took 30.3 minutes on 8 cores. Per bench, from the run folders of both runs:
+
+| Bench | CPU-min before | CPU-min after | Longest run before (min) | Longest run after (min) |
+|---|---|---|---|---|
+| recal, 10 samples | 52.1 | 35.2 | 6.3 | 4.03 |
+| match, 30 samples | 37.7 | 26.1 | 1.6 | 1.02 |
+| drift | 23.6 | 7.0 | 9.1 | 2.36 |
+| recal, corners | 20.4 | 14.2 | 8.6 | 5.81 |
+| dip | 20.1 | 9.8 | 7.3 | 3.67 |
+| iip3, 10 samples | 18.7 | 19.3 | 2.0 | 2.35 |
+| linereg | 18.1 | 8.4 | 2.6 | 1.19 |
+| powerup | 17.9 | 11.1 | 11.8 | 7.71 |
+| model | 9.7 | 7.6 | 4.7 | 2.56 |
+| noise | 9.5 | 7.6 | 3.3 | 2.97 |
+| iip3, corners | 8.3 | 6.4 | 4.3 | 2.32 |
+| the rest and the faults | about 33 | 46.4 | | |
+
+match and noise did not change, so their rows show how much a run's wall time moves with the load on the machine (match 37.7 and 26.1). The rest now holds the replica_switch bench at three codes (9 runs, 4.7 CPU-minutes) and counts the flow's two threads.
+
+Almost every whole-circuit run searches at power-up, and a search costs 40 to 60 s of CPU at every corner (about 4,200 accepted points at about 6 Newton iterations each) plus about 11 s of start-up. The search can only get cheaper by changing its integration before the code is read, and at ff_hot one decision lies 0.24 mV from the trip. So every lever below leaves the search's transient as it was and works on what follows it. match (30 searches) and noise were left unchanged for that reason.
+
+**iip3.** The held part under the trapezoidal rule converged badly: at ff_hot the 2 us between done and the tones took 51 s (11 Newton iterations a point) and the tones 46 s (18 a point), against 56 s for the whole search. The deck now searches as before to a fixed 5.6 us, reads the code, and runs the record in a second transient under Gear, from a power-up that restores the searched code through load. The model bench runs the same deck and reads its record times from it.
+
+| Run | Code old / new | done_us old / new | Lane IIP3 old / new (dBm) | CPU s old / new |
+|---|---|---|---|---|
+| tt | 22.5 / 22.5 | 5.12821 / 5.12821 | +1.9699 / +1.9685 | 100 / 86 |
+| ss_cold | 46.5 / 46.5 | 5.22854 / 5.22854 | +2.0873 / +2.0850 | 110 / 121 |
+| ff_hot | 8 / 8 | 4.97814 / 4.97814 | +1.7750 / +1.7760 | 168 / 120 |
+| tt sample 1 | 21.5 / 21.5 | 5.12821 / 5.12821 | +2.0437 / +2.0442 | |
+| tt sample 2 | 23 / 23 | 5.12821 / 5.12821 | +2.0131 / +2.0122 | |
+
+| model bench | iip3_error_db old / new | transistor_iip3_dbm old / new |
+|---|---|---|
+| tt | 0.0038 / 0.0025 | +1.9699 / +1.9686 |
+| ss_cold | 0.0003 / 0.0020 | +2.0873 / +2.0850 |
+| ff_hot | 0.1463 / 0.1452 | +1.7750 / +1.7760 |
+
+**A stop trigger moved the ff_hot code.** The first cheaper iip3 deck stopped the search with `stop when` triggers at done, gated the clock through the host clock fixture and recorded in a second transient. At ff_hot it held 8.5 where the old deck holds 8. Each of its changes alone (the triggers, the restore lines through 1 kohm, the tones' delay, the host clock) still gave 8 in a probe run to 5.1 us, so the time steps of the search, not any one element, decide that code. The deck now has no trigger and no clock gate. `option method=gear` before `resume` changed nothing either (the same 94,112 iterations), because a resumed transient keeps its method.
+
+**The planted crossing and the restore.** The first record run restored the code read from the DAC's code lines. With code bits 4 and 5 crossed at the top level (tests/faults/code_lines_crossed.patch) that is not the logic's code, so the record run held another code, the deck printed no figure, and in the clean-clone CI run of commit 391b5d0 the model bench failed at tt and ff_hot instead of missing its row, which does not count as a catch. The record run now restores the logic's own lines, ahead of the kit buffers, and the fault fails model_iip3 at ss_cold with 1.635 dB (`signoff sim` of the model bench on a patched copy), as before.
+
+**drift.** The second core, unpowered through the search, tripled the cost of every Newton iteration, and each of the two hold runs powered the searching core up again under a free-running clock, which is where "Dynamic gmin stepping failed" came from. The deck now searches once at 27 C, stops 100 ns after done, and restores the code through load (a window closing at 2.4 us) in two runs at 27 C and 85 C with the clock stopped after done. Lane 0 gets its 100 mV with `alter` after the search. A run prints nothing unless the search finished, the restored code equals the searched one and the replica's switch gate has fallen below 10% at least 1 us before the reading.
+
+| Corner (row at 27 C) | Code | Overdrive 27 C (V) | Overdrive 85 C (V) | vov_drift_pct | CPU min |
+|---|---|---|---|---|---|
+| tt | 22.5 / 22.5 | 0.216694 / 0.216695 | 0.258392 / 0.258392 | 19.2428 / 19.2423 | 7.2 / 2.2 |
+| ss_cold | 24.5 / 24.5 | 0.215951 / 0.215951 | 0.257651 / 0.257651 | 19.3099 / 19.3099 | 6.1 / 2.0 |
+| ff_hot | 20.5 / 20.5 | 0.220464 / 0.220464 | 0.263113 / 0.263113 | 19.3451 / 19.3451 | 7.0 / 2.1 |
+
+**linereg.** The host clock fixture stops the clock after done, and the bench clock's pulse source is then parked with `alter @v.xenv.vclk[pulse]`, because a gated pulse source still cuts the time step at each of its corners. The deck now also refuses a record that ends before its windows (the old deck printed `delta_pct = 0` then).
+
+| Corner, temperature | delta_pct | done (us) | CPU min |
+|---|---|---|---|
+| ss_cold, -40 C | 0.0973179 / 0.0973179 | 5.228751 / 5.228751 | 1.22 / 0.75 |
+| tt, 27 C | 0.0727023 / 0.0726302 | 5.128442 / 5.128442 | 1.67 / 0.95 |
+| ff_hot, 125 C | 0.0200522 / 0.0200188 | 5.028242 / 5.028242 | 1.53 / 0.93 |
+
+**powerup.** The clock stops after done and starts again 1.5 us before the end, so the supply current is still averaged over its last 1 us with the clock running. The 100 us ramp runs at a 25 ns step limit, which saved only 8 to 11%, because the clock's edges set the steps there (about 1,760 cycles before done at about 30 points each). That run still takes about 10 minutes. A host clock that starts only near the power-on trip would bring it under 4 minutes, but that changes the row's stimulus, so it stays as it is.
+
+| Run | Code | cal_time_us | idd_ua | done (us) | CPU min |
+|---|---|---|---|---|---|
+| tt, 1 us ramp | 22.5 / 22.5 | 4.2304 / 4.2304 | 88.2798 / 88.2798 | 5.128442 / 5.128442 | 2.18 / 1.65 |
+| ss_cold, 1 us | 46.5 / 46.5 | 4.22874 / 4.22874 | 77.5114 / 77.5114 | 5.228737 / 5.228737 | 1.27 / 1.45 |
+| ff_hot, 1 us | 8.5 / 8.5 | 4.21475 / 4.21475 | 125.976 / 125.984 | 5.028252 / 5.028252 | 1.83 / 1.73 |
+| tt, 100 us ramp | 22.5 / 22.5 | 0 / 0 | 88.2847 / 88.2847 | 88.07824 / 88.07824 | 11.05 / 9.93 |
+
+The ss_cold line reads slower only because of the load at the time. Run side by side, the two decks took 88.8 and 58.7 s of analysis there.
+
+**dip.** The deck runs two transients instead of one of 45.5 us. The first powers up, searches and dips to 1.30 V with the clock running (A), exactly as before up to A's reading. Its clock then stops, and it dips to 0.80 V (C) and to 20 mV above C's trip (D), and ends 100 ns after D's search. The second restores the searched code through load, in a window that closes at 2 us, dips to 1.30 V with the clock stopped (B) and then below the trip with load held high (E, below). The bench clock is now a few bursts of whole periods on the old clock's phase, because the edges of a gated pulse source still cut the time step, and the calibration differential no longer comes from bench_env, whose idle clock did the same. The second run uses a 20 ns step limit, since it judges settled lane currents and logic states. B now starts from the restored searched code rather than from the code that the pass after A left (23 at tt, 46.5 and 8.5). At ff_hot the old B was read while the replica was still turning off after that pass (its ramp at code 8.5 is about 6.8 us), which gave 0.0080%. The new deck refuses B's figures unless the switch gate is below 10% of the supply before B.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| code | 22.5 / 22.5 | 46.5 / 46.5 | 8.5 / 8.5 |
+| code_change_running, code_change_stopped | 0, 0 / 0, 0 | 0, 0 / 0, 0 | 0, 0 / 0, 0 |
+| lane_error_running_pct | 0.00582 / 0.00582 | 0.0796 / 0.0796 | 0.00315 / 0.00315 |
+| lane_error_stopped_pct | 0.000721 / 0.000696 | 0.000347 / 0.000347 | 0.00805 / 0.00142 |
+| por_recal_time_us | 4.4585 / 4.4584 | 4.0789 / 4.0789 | 4.0334 / 4.0335 |
+| por_recal_code_change | 0 / 0 | 0 / 0 | 0 / 0 |
+| dip_bottom_v | 0.96146 / 0.96132 | 1.02088 / 1.02075 | 0.90558 / 0.90558 |
+| trip_dip_reset, trip_dip_bad_code | 1, 0 / 1, 0 | 1, 0 / 1, 0 | 1, 0 / 1, 0 |
+| CPU min | 6.33 / 4.60 | 5.38 / 3.60 | 5.53 / 4.75 |
+
+The dip bench stays above 4 minutes a run at ff_hot. Its rows need three whole searches (at power-up, after C and after D) and A's 10 us with the clock running, and only the first of those could be left as it was.
+
+**replica_switch.** The bench holds the code that a search in the same deck holds, or `hold_code` from the bench (6.5 and 51.5 for the rows at the ends of the code range). The search and the switching share one core: the deck wires the search logic to niktailcal_core as the top level does, and a line selector hands the code lines, done and rep_en to the bench once the code is held. An unpowered second core raised one run from 18 to 90 s. rep_en's fall is placed once the switch gate has passed 90% (`stop when`, then `alter` and `resume`), and a ramp that does not finish within 20 us prints no lane figure. The old bench's 7 us between edges and 6 us after the fall no longer hold the whole ramp at code 6.5.
+
+| Run | on % | off % | ramp on (us) | ramp off (us) | CPU s |
+|---|---|---|---|---|---|
+| tt, 22.5 | 0.06775 / 0.06777 | 0.06208 / 0.06211 | 3.6291 / 3.6289 | 3.8794 / 3.8794 | 41 / 18 |
+| ss_cold, 22.5 | 0.12259 / 0.12262 | 0.08208 / 0.08204 | 2.9768 / 2.9767 | 4.1674 / 4.1675 | 48 / 18 |
+| ff_hot, 22.5 | 0.03713 / 0.03715 | 0.03561 / 0.03565 | 4.1320 / 4.1320 | 4.2030 / 4.2031 | 54 / 22 |
+
+**match and noise.** match already stops 1.5 us after done with the clock stopped, and 40 of its 55 s of analysis is the search. Leaving noise's held core out of the search needs `.if`, which stops ngspice on the kit's models (next note). Powering the held core through the search gave equal figures but a slower search (102.8 s against 95.2 s). Both decks are unchanged.
+
+**`.if` and the kit's models.** Any `.if` block in a deck made ngspice report "Undefined parameter [rrdl]" and exit, because models_resistors.spice uses parameters that signoff's header defines after it. The decks use alterparam and reset, or `alter`, instead.
+
+**held_over that never fired.** `u(v(held_end) - 1m) * u(time - v(held_end))`, the recal deck's stop trigger after done, is zero for any held_end in microseconds, so the power-ups ran on to their 8 us end (1,615 extra points, about 8 s a run). The trigger is now `u(time - v(held_end))`, as in match and noise.
+
+**Triggers and flags between transients.** A `stop when` on a node that is not saved printed "no such node" at every time point, so every trigger node is saved. A soundness flag made with `let` died with the search's plot, so no figure was printed after the restore runs; it is kept with `set`. Re-arming done_seen with held_end at 1 s stopped the run at once, because done was already high; it is disarmed with 0.5 ms. The first falling crossing of the switch gate through 10% comes during power-up, so the drift deck's guard measures it with `td` set to the restore.
+
+**recal.** Everything up to the end of the pass is the old transient: stopping the clock before the alarm held every code but moved the glitch figure at tt from 0.22% to 0.30%, through sub-nanosecond shifts of the pass's time steps. The power-ups now end 100 ns after done (the trigger above). Three cycles after busy falls, the bench clock's pulse source is parked until 200 ns before the second burst; the host's gate already holds the part's clock low then, so only the steps that the idle source forced go. The second burst starts on a clock edge, because a record that ended 1 to 2 ns into the tones read 0.065% of switching at ff_hot instead of 0.034%, and twotone.txt now holds the two bursts alone on a 0.25 ns grid, because niktailcal.iip3 resamples at the record's median step and read 0.013 to 0.019 dB apart when the steps outside the bursts changed. The pass keeps its 2 ns limit: 10 ns cut its points by 24% but cost 16% more CPU and moved the IIP3 by about 0.4 dB. A restore run for the second burst would cost about 3,000 points against the 1,200 it saves, so the burst stays in the pass's transient.
+
+| Figure | tt | ss_cold | ff_hot | sample 1 |
+|---|---|---|---|---|
+| code_27c | 22.5 / 22.5 | 24.5 / 24.5 | 20.5 / 20.5 | 21.5 / 21.5 |
+| code_fresh | 22.5 / 22.5 | 46.5 / 46.5 | 8.5 / 8.5 | 21.5 / 21.5 |
+| code_after, code_error_lsb | 23, 0.5 / 23, 0.5 | 46.5, 0 / 46.5, 0 | 8.5, 0 / 8.5, 0 | 21.5, 0 / 21.5, 0 |
+| pass_time_us | 7.62763 / 7.62763 | 18.3779 / 18.3779 | 13.3774 / 13.3774 | 11.3776 / 11.3776 |
+| iip3_frozen_dbm | +1.9540 / +1.9555 | -0.3236 / -0.3199 | +5.2981 / +5.3014 | +1.9984 / +1.9952 |
+| iip3_dbm | +2.0322 / +2.0330 | +2.0686 / +2.0717 | +1.9230 / +1.9245 | +1.9981 / +1.9953 |
+| pass_steps | 3 / 3 | 46 / 46 | 26 / 26 | 18 / 18 |
+| step_pct | 1.5731 / 1.5731 | 1.7738 / 1.7738 | 3.8404 / 3.8412 | 2.1368 / 2.1368 |
+| switch_pct | 0.0677 / 0.0677 | 0.1195 / 0.1195 | 0.0340 / 0.0340 | 0.0584 / 0.0584 |
+| glitch_pct | 0.2224 / 0.2224 | 7.7099 / 7.7099 | 6.8134 / 6.8134 | 1.7161 / 1.7161 |
+| CPU s | 292 / 230 | 432 / 378 | 495 / 337 | 561 / 247 |
+
+The old sample 1 ran while about 11 simulations shared the 8 cores, so its time reads high. The time points are the steadier measure: the restore run fell from 17,759 to 16,376 at tt, 28,250 to 26,864 at ss_cold and 24,593 to 23,120 at ff_hot, and each power-up from 5,769 to about 4,150. The ten samples of the new deck took 35.2 CPU-minutes (longest 4.2), against 52.1 in the CI run of commit fbccd48.
+
+The glitch and switching figures against the old deck with the pass at a 0.5 ns step limit (sample 3 has the largest glitch of the new deck's ten):
+
+| Run | glitch_pct 2 ns old / new / 0.5 ns | switch_pct 2 ns old / new / 0.5 ns |
+|---|---|---|
+| tt | 0.2224 / 0.2224 / 0.2517 | 0.0677 / 0.0677 / 0.0677 |
+| ss_cold | 7.7099 / 7.7099 / 6.0113 | 0.1195 / 0.1195 / 0.1197 |
+| ff_hot | 6.8134 / 6.8134 / 6.9103 | 0.0340 / 0.0340 / 0.0340 |
+| sample 3 | 3.1972 / 3.1972 / 3.4511 | 0.0783 / 0.0783 / 0.0717 |
+
+At 0.5 ns the sample-3 pass takes another route (14 steps in 10.38 us against 16 in 10.88 us). The glitch figure is not converged at 2 ns: the same pass reads 7.71% at ss_cold against 6.01% at 0.5 ns, and 0.22% against 0.30% at tt after sub-nanosecond shifts of the steps. It is a figure of a few points on a 10 ns event, so its row is judged at the pass's 2 ns limit and both readings are kept here.
+
+**A control vector set before a transient.** The first trial of the parked clock ran to 70 us, because a vector made with `let` before the restore run was not visible after its stop, so the clock never restarted and the pass never ended. The deck defines it after the stop; `.csparam` values are visible from every plot.
+
+**An altered source places no time point.** A PULSE or PWL source altered in a paused transient sets no breakpoint until another breakpoint is hit, so it cannot force a point at its new corner. The clock's own edges can, which is why the parked clock restarts on a period boundary.
+
+**ready falls again after a deep dip.** About 0.37 us after vdd is back above 1.62 V from 0.80 V, supply-good drops for about 35 ns at tt while reference-good is still rising, so ready falls once more (dip bench at tt, schematic bias_ref). It restarts the wait after ready, which is why the fresh search after that dip ends 4.46 us after vdd returns at tt against 4.03 to 4.08 us at ss_cold and ff_hot, and after a restore with load still high it starts a background pass. Qualifying supply-good with a settled reference-good in bias_ref would remove it. bias_ref is unchanged for now, and the case is listed in signoff/pending.
+
+**The replica switch at low codes.** With code 6.5 held, the turn-on moves the lanes 0.236% at ss_cold against 0.2%, and the switch gate reaches 90% 6.6 us (tt) and 7.1 us (ff_hot) after rep_en, and 6.5 us at ff_hot's own searched code 8.5, beyond the pass's 6 us wait. The ramp currents follow iin, which is 0.44 of its tt value at code 6.5. The switch and the wait are sized in the next piece of work; the circuit is unchanged here and the row is listed in signoff/pending.

@@ -128,11 +128,13 @@ def combined(found):
     return ("at least %d C, " % lower + text) if lower > 0 else text
 
 
-def commit():
+def commit(doc):
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if head.returncode != 0:
         return "unknown"
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    # the record itself does not count as a change
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!%s" % doc],
+                             capture_output=True, text=True)
     return head.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
 
 
@@ -224,7 +226,7 @@ def main():
             print("FAILED: " + failure, file=sys.stderr)
         print("%s left as it was" % arguments.doc, file=sys.stderr)
         return 1
-    write_doc(Path(arguments.doc), runs, commit(), arguments.collect)
+    write_doc(Path(arguments.doc), runs, commit(arguments.doc), arguments.collect)
     print("wrote %s" % arguments.doc)
     return 0
 

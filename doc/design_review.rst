@@ -470,9 +470,10 @@ then.
        where a record needs a fresh transient; each changed deck was shown equal before and
        after (design notes, CI cost).
      - doc/ci_cost.md, written by ``make cost`` from the run folders of each CI run. The
-       clean-clone CI run of commit cfaef80 took 199.1 CPU-minutes (30.3 minutes on 8 cores),
-       and its longest run 7.71 minutes (the powerup bench's 100 us ramp; recal at ss_cold
-       and ff_hot about 5.8). The budget is not met, because about 100 runs each search at
+       clean-clone CI run of commit 3c2c229 took 234.8 CPU-minutes (35.0 minutes on 8 cores),
+       and its longest run 9.47 minutes (the powerup bench's 100 us ramp; recal at ss_cold
+       and ff_hot up to 8.4). The same decks took 199.1 CPU-minutes, longest 7.71, in the
+       run of commit cfaef80, since wall times move with the machine's load. The budget is not met, because about 100 runs each search at
        power-up and the searches are left as they were (one decision at ff_hot lies
        0.24 mV from the trip and follows any change of the time steps); it stays listed
        (ci_time), and the attempts are in the design notes (CI cost).

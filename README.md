@@ -67,7 +67,7 @@ The replica is one long strip because its 76 resistor units sit in two rows, one
 
 ## Results
 
-The figures below come from the clean-clone run of .ci/run (`make test`) on commit cfaef80, whose table `signoff run` writes to build/signoff/niktailcal/spec/table.md. trim_dac and replica are simulated from their extracted netlists (capacitance only) in every bench that holds them, while bias_ref, dist_mirror, strongarm and the kit's standard cells stay schematic with estimated wire loads. signoff's table reads "met on the schematic" for every analog row, because every bench also holds cells that are simulated from their schematics. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and the mismatch runs use fixed seeds at tt.
+The figures below come from the clean-clone run of .ci/run (`make test`) on commit 3c2c229 (the run of cfaef80 gave the same figures), whose table `signoff run` writes to build/signoff/niktailcal/spec/table.md. trim_dac and replica are simulated from their extracted netlists (capacitance only) in every bench that holds them, while bias_ref, dist_mirror, strongarm and the kit's standard cells stay schematic with estimated wire loads. signoff's table reads "met on the schematic" for every analog row, because every bench also holds cells that are simulated from their schematics. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and the mismatch runs use fixed seeds at tt.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -134,7 +134,7 @@ Besides signoff, the checks use ngspice, Verilator, Icarus Verilog, Magic, Netge
 | `make talarm` | frozen-code lane IIP3 after the die cools, codes held from 27 C and 125 C, tt, ss and ff at 1.62 V, 27 runs; writes doc/talarm.md |
 | `make cost` | CPU time of the last `signoff run`, bench by bench, from its run folders; writes doc/ci_cost.md |
 
-`make test` is what CI runs (.ci/run installs what it needs first, and prints the cost record at the end). In the clean-clone CI run of commit cfaef80 on this machine (8 cores) `make test` took 30.3 minutes, and its simulations cost 199.1 CPU-minutes with the longest run at 7.71 minutes (doc/ci_cost.md, from `make cost` on that run's folders), against the budget of 120 CPU-minutes and 4 minutes a run; a clean-clone run of commit 817077b took 44.4 minutes and 280 CPU-minutes. Almost every whole-circuit run searches at power-up, for 40 to 60 s of CPU, and those searches are left as they were, so signoff/pending still lists the budget (ci_time). The longest runs are the powerup bench's 100 us ramp and the recal runs at ss_cold and ff_hot.
+`make test` is what CI runs (.ci/run installs what it needs first, and prints the cost record at the end). In the clean-clone CI run of commit 3c2c229 on this machine (8 cores) `make test` took 35.0 minutes, and its simulations cost 234.8 CPU-minutes with the longest run at 9.47 minutes (doc/ci_cost.md, from `make cost` on that run's folders), over the budget of 120 CPU-minutes and 4 minutes a run. The same decks cost 199.1 CPU-minutes with the longest run at 7.71 minutes in the run of cfaef80, because a run's wall time moves with the load on the machine. A clean-clone run of commit 817077b took 44.4 minutes and 280 CPU-minutes. Almost every whole-circuit run searches at power-up, for 40 to 60 s of CPU, and those searches are left as they were, so signoff/pending still lists the budget (ci_time). The longest runs are the powerup bench's 100 us ramp and the recal runs at ss_cold and ff_hot.
 
 The IIP3 measurement (niktailcal/iip3.py) is product code: it reads the bench's two-tone record, takes a coherent single-bin DFT at the tones and the IM3 sidebands, and returns P_IIP3 = P_s + (P_out - P_IM,out) / 2 for the worse sideband, with P_s the power of one tone in the 100 ohm differential shunt. It fails when a tone arrives more than 0.5 dB from the level that the bench states (-10 dBm).
 

@@ -249,7 +249,7 @@ The clean-clone CI run of commit cfaef80 cost 199.1 CPU-minutes (doc/ci_cost.md)
 | iip3, corners | 8.3 | 6.4 | 4.3 | 2.32 |
 | the rest and the faults | about 33 | 46.4 | | |
 
-match and noise did not change, so their rows show how much a run's wall time moves with the load on the machine (match 37.7 and 26.1). The rest now holds the replica_switch bench at three codes (9 runs, 4.7 CPU-minutes) and counts the flow's two threads.
+match and noise did not change, so their rows show how much a run's wall time moves with the load on the machine (match 37.7 and 26.1). The final clean-clone run, of commit 3c2c229 with the same decks, cost 234.8 CPU-minutes and its longest run took 9.47 minutes (doc/ci_cost.md), with match at 32.1 and the recal samples at 46.1. The rest now holds the replica_switch bench at three codes (9 runs, 4.7 CPU-minutes) and counts the flow's two threads.
 
 Almost every whole-circuit run searches at power-up, and a search costs 40 to 60 s of CPU at every corner (about 4,200 accepted points at about 6 Newton iterations each) plus about 11 s of start-up. The search can only get cheaper by changing its integration before the code is read, and at ff_hot one decision lies 0.24 mV from the trip. So every lever below leaves the search's transient as it was and works on what follows it. match (30 searches) and noise were left unchanged for that reason.
 

@@ -65,9 +65,12 @@ Xlane3 vddl 0 vcm srcp srcn itail3 out3p out3n lane_ctle
 set num_threads=1
 let vh = 0.5*vsupply
 
-* Search, under the trapezoidal rule as before, to a fixed time: done rises by 5.25 us at
-* every corner and the code is read at 5.55 us. A stop trigger in the netlist moves the
-* search's time steps, and at ff_hot one decision lies close enough to the trip to follow them.
+* Search to a fixed time: done rises by 5.25 us at every corner and the code is read at
+* 5.55 us. A stop trigger in the netlist moves the search's time steps, and at ff_hot one
+* decision lies close enough to the trip to follow them. Gear, because the trapezoidal rule
+* at this step limit rings on the comparator's drain capacitance and decided 1.1 mV wrongly
+* at ss_cold.
+option method=gear
 save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
 + v(xdut.d0_l) v(xdut.d1_l) v(xdut.d2_l) v(xdut.d3_l) v(xdut.d4_l) v(xdut.d5_l) v(xdut.dh_l)
 tran 0.25n 5.6u 0 1n

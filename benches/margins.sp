@@ -26,6 +26,7 @@ save v(done) v(xdut.xcore.itail_rep) v(xdut.xcore.xmirror.rep_drain)
 + @m.xdut.xcore.xmirror.xmbr1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmirror.xmbr1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xmirror.xmcr1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmirror.xmcr1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xlane0.xmp1.msky130_fd_pr__nfet_01v8[vds] @m.xlane0.xmp1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xcore.xmirror.xmc01.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmirror.xmcr1.msky130_fd_pr__nfet_01v8[id]
 tran 1n 7.5u 0 5n
 meas tran tdone when v(done)=0.8 rise=1
 let last = length(time) - 1
@@ -52,5 +53,9 @@ echo "lane_pair_margin_v = $&lane_pair"
 let switch_drop = v(xdut.xcore.itail_rep)[search] - v(xdut.xcore.xmirror.rep_drain)[search]
 let replica_switch_drop_mv = switch_drop * 1e3
 echo "replica_switch_drop_mv = $&replica_switch_drop_mv"
+
+* lane to replica current, five units a lane and four on the replica
+let lane_to_replica = 5 * @m.xdut.xcore.xmirror.xmc01.msky130_fd_pr__nfet_01v8[id][search] / (4 * @m.xdut.xcore.xmirror.xmcr1.msky130_fd_pr__nfet_01v8[id][search])
+echo "lane_to_replica_ratio = $&lane_to_replica"
 .endc
 .end

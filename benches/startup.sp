@@ -22,7 +22,7 @@ Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 Xref vdd 0 vbp vbpc ready por_n bias_ref
 Xdac vdd 0 vbp vbpc 0 0 0 0 0 vdd 0 iout trim_dac
 Vsense iout iin 0
-Xmirror vdd 0 iin vdd 0 t0 t1 t2 t3 trep dist_mirror
+Xmirror vdd 0 iin vdd 0 vbp t0 t1 t2 t3 trep dist_mirror
 Vtail0 t0 0 0.45
 Vtail1 t1 0 0.45
 Vtail2 t2 0 0.45

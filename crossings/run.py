@@ -12,7 +12,7 @@ from pathlib import Path
 
 CONFIG = "crossings/niktailcal_crossings.toml"
 LIMITS = "signoff/niktailcal.limits.toml"
-CORNERS = ["ss_cold", "ff_hot_lowv", "ss_hot_passives_low", "ff_cold_passives_high"]
+CORNERS = ["tt", "ss_cold", "ff_hot", "ff_hot_lowv", "ss_hot_passives_low", "ff_cold_passives_high"]
 
 MARGINS = [
     "replica_a_margin_v", "replica_b_margin_v", "mirror_lane_margin_v", "cascode_lane_margin_v",
@@ -24,7 +24,9 @@ MARGINS = [
 BENCHES = [
     ("iip3", None, [], ["code", "done_us", "iip3_dbm"]),
     ("powerup", "tramp=1u", [], ["cal_time_us", "idd_ua", "code"]),
-    ("margins", None, ["--schematic"], MARGINS),
+    ("settle", None, [], ["settle_error_mv", "closest_decision_mv", "decisions_differ"]),
+    ("margins", None, ["--schematic"], MARGINS + ["lane_to_replica_ratio"]),
+    ("noise", None, [], ["code", "inoise_pct"]),
     ("iip3_uncal", None, [], ["iip3_dbm"]),
     ("match", None, [], ["mismatch_pct"]),
     ("startup", "tramp=1u", [], ["start_us"]),
@@ -34,6 +36,7 @@ BENCHES = [
 
 ROW_LINE = re.compile(r"^(stretch )?row (\w+), (met|missed)\b")
 MARGIN_AIM = 0.05
+SETTLE_AIM_MV = 0.1
 CODE_LOW = 2
 CODE_HIGH = 61
 POR_LOW = 0.9
@@ -94,6 +97,10 @@ def judge(run, figure, value):
         return "%d < code < %d" % (CODE_LOW, CODE_HIGH), verdict
     if figure in ("por_trip_rise_v", "por_trip_fall_v"):
         return "0.9 to 1.2 V", "in window" if POR_LOW <= value <= POR_HIGH else "outside window"
+    if figure == "settle_error_mv":
+        return "aim 0.1 mV", "at aim" if value < SETTLE_AIM_MV else "above aim"
+    if figure == "decisions_differ":
+        return "0", "same decisions" if value == 0 else "decisions differ"
     if figure in MARGINS:
         if value < 0:
             return "aim 50 mV", "triode"
@@ -137,7 +144,7 @@ def main():
                 continue
             value = run.values[figure]
             limit, verdict = judge(run, figure, value)
-            if verdict in ("missed", "out of range", "triode"):
+            if verdict in ("missed", "out of range", "triode", "decisions differ"):
                 failures.append("%s at %s: %s = %g, %s" % (run.bench, run.label(), figure, value, verdict))
             lines.append("| %s | %s | %s | %.4g | %s | %s |" % (
                 run.bench, run.label(), figure, value, limit, verdict))

@@ -1,5 +1,5 @@
 * cascoded NMOS distribution mirror, gain 5 to the four lanes and 4 to the replica
-.subckt dist_mirror vdd vss iin rep_en rep_slow itail0 itail1 itail2 itail3 itail_rep
+.subckt dist_mirror vdd vss iin rep_en rep_slow vbp itail0 itail1 itail2 itail3 itail_rep
 
 * Mirror units are 8/1 so that vdsat stays near 0.12 V for the 0.30 V compliance at
 * ss_cold, and four of them per output keep sigma(I) under 1%. A longer L matches
@@ -82,40 +82,55 @@ XMSW1 itail_rep rep_gate rep_drain vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8
 XMSW2 itail_rep rep_gate rep_drain vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * charge cancellation on iin
-* rep_cancel falls from vdd as the switch gate passes about 0.8 V, and XMCC takes back from
-* iin roughly the charge that the replica's mirror units release there. The L = 2 puts the
-* edge in the middle of their release. The pull-up draws about 3.6 uA while the replica is on.
-XMCD rep_cancel rep_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* rep_cancel falls from vdd as the switch gate passes 0.55 to 0.9 V, and XMCC takes back
+* from iin roughly the charge that the replica's mirror units release there. XRCS spreads
+* the fall over the same span of gate voltage as that release; without it the edge came late
+* and steep and overshot the release by 0.3% at code 6.5. The pull-up draws about 3.6 uA
+* while the replica is on.
+XMCD rep_cancel rep_gate cancel_src vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRCD vdd rep_cancel vss sky130_fd_pr__res_high_po w=0.35 l=500
+XRCS cancel_src vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 * gate and overlap, about 15 fC over the swing at tt
 XMCC iin rep_cancel iin vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Miller capacitor, about 50 fF
+* XMCD's gain across XCM holds the switch gate near the replica's turn-on for about 2 us,
+* so the release and its cancellation both run slowly there while the rest of the ramp
+* stays quick.
+XCM rep_gate rep_cancel sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* about 0.2 pF, so the charge that rep_up shares into the gate at the rep_en edge moves
+* rep_cancel by 2 mV instead of 8 mV
+XMCX vss rep_cancel vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * current-starved gate driver
-* The ramp currents come from a local PMOS and NMOS diode pair fed by a small copy of iin.
-* Sources mirrored straight from iin and vcopy kicked those lines at every edge and moved the
-* lanes by 1.5% for 20 ns.
+* The ramp currents come from a local NMOS and PMOS diode pair fed from the reference line
+* vbp. Sources mirrored straight from iin and vcopy kicked those lines at every edge and
+* moved the lanes by 1.5% for 20 ns, so vbp sees only XMRR's gate. Copied from iin, the ramp
+* took 6.6 us at code 6.5, beyond the pass's wait; from vbp it no longer follows the code.
+* XMRR is as wide as a core unit, which tracks the reference over the corners, where a
+* 0.42 um device gave its largest current at ss_cold.
 XMEN rep_en_n rep_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMEP rep_en_n rep_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* about 0.14 uA at tt, 1/150 of the input unit
-XMRM rep_bias_p iin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRQ rep_bias_p rep_bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRK rep_bias_n rep_bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* about 0.3 uA at tt, half a core unit
+XMRR rep_bias_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRL rep_bias_n rep_bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRM rep_bias_p rep_bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRQ rep_bias_p rep_bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * pull-up
 * rep_slow is high while a code is held, so a background pass turns the replica on with
-* the slow source alone, about a quarter of the current, while the lanes carry data. During
-* the power-up search the fast source joins it: the replica must be at full current within
-* about 1 us of the end of the power-on reset, and at a 1.2 us ramp the lanes moved 0.33%
-* at ss_cold.
-* fast, about 0.1 uA at tt
-XMRP rep_fast rep_bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* the slow source alone while the lanes carry data, in about 3.5 us. During the power-up
+* search the fast source joins it, about 20 times as strong: the replica must be at full
+* current within about 1 us of the end of the power-on reset.
+* fast, about 0.4 us through XCM's plateau
+XMRP rep_fast rep_bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRF rep_up rep_slow rep_fast vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* slow, about 0.03 uA at tt
+* slow
 XMRS rep_up rep_bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRU rep_gate rep_en_n rep_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRD rep_gate rep_en_n rep_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* pull-down at 0.02 uA, 3.9 us at tt: nothing waits for the replica to turn off, and the
-* slow ramp holds the lanes within 0.1%
+* pull-down
+* Nothing waits for the replica to turn off, so the gate falls in about 4 us. A pull-down four
+* times as fast moved the lanes 0.28% as the gate passed the replica's turn-on. It still
+* clears the gate, which vdd's ramp couples up through XCM, within 3 us of the supply ramp.
 XMRN rep_down rep_bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * cascode bias

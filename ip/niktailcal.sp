@@ -7,7 +7,7 @@
 * reference, DAC, mirror
 Xref vdd vss vbp vbpc ready por_n bias_ref
 Xdac vdd vss vbp vbpc code0 code1 code2 code3 code4 code5 half iout trim_dac
-Xmirror vdd vss iout rep_en rep_slow itail0 itail1 itail2 itail3 itail_rep dist_mirror
+Xmirror vdd vss iout rep_en rep_slow vbp itail0 itail1 itail2 itail3 itail_rep dist_mirror
 
 * replica and comparator
 Xreplica vdd vss vcalp vcaln swap itail_rep inp inn replica

@@ -27,7 +27,7 @@ Rswap swap 0 1k
 Xref vdd 0 vbp vbpc ready por_n bias_ref
 Xdac vdd 0 vbp vbpc d0 d1 d2 d3 d4 d5 dh iout trim_dac
 Vdac iout iin 0
-Xmirror vdd 0 iin vdd 0 itail0 itail1 itail2 itail3 itail_rep dist_mirror
+Xmirror vdd 0 iin vdd 0 vbp itail0 itail1 itail2 itail3 itail_rep dist_mirror
 
 * lane loads and the replica, as in the whole circuit
 Vs0 itail0 t0 0

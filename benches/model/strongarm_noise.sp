@@ -51,8 +51,8 @@ Rdrain_a supply_pair drain_a 1k noisy=0
 Rdrain_b supply_pair drain_b 1k noisy=0
 Vgate_n gate_n 0 {vgate_pair}
 Vin gate_p gate_n dc 0 ac 1
-XMPP drain_a gate_p source_pair 0 sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMPN drain_b gate_n source_pair 0 sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPP drain_a gate_p source_pair 0 sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMPN drain_b gate_n source_pair 0 sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 Itail_pair source_pair 0 {itail_pair}
 
 .control
@@ -98,7 +98,7 @@ echo "strongarm_input_v = $&vgate"
 echo "strongarm_drain_v = $&vdrain_mean"
 
 * lone pair at the window's mean current and drain voltage
-* The mean drain lies above vdd, because the clock edge couples the drains 0.5 to 0.7 V
+* The mean drain can lie above vdd, because the clock edge lifts the drains up to 0.2 V
 * above it at the start of the window.
 alterparam itail_pair=$tail_bias
 alterparam vgate_pair=$gate_bias

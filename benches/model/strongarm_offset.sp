@@ -42,7 +42,9 @@ Xbuf_cmpn outn 0 0 vdd vdd cmpn sky130_fd_sc_hd__buf_1
 set num_threads=1
 let vh = 0.5 * vsupply
 save v(outp)
-tran 0.5n $&tstop 0 2n
+* Hold the step to 0.25 ns. At 2 ns the regeneration after an edge was mis-stepped, so decisions
+* on inputs several mV from the trip came out either way.
+tran 0.1n $&tstop 0 0.25n
 
 * Each decision is read 40 ns after its firing edge; the offset lies halfway between the
 * last differential read low and the first read high.

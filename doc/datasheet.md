@@ -85,13 +85,13 @@ Only the power-on reset clears the code. ready falling (a supply dip, or the ref
 
 ### Background pass
 
-A talarm rising edge sets a pending flag asynchronously, and busy rises at once, also when the clock is stopped. The host must then run clk and apply the calibration differential until busy falls. The flag passes two flops, the replica tail is turned on and the logic waits 120 cycles (6 us) for the replica to come up. While done is high the switch's gate ramps at a quarter of its power-up rate, over about 3 to 4 us, so that the lanes move by less than 0.2% as the replica turns on. It turns off over about 4 us at the end. The pass then walks the held code one half-LSB a step, five cycles a step, with the comparator fired once a step. In the swap-low state it walks in the direction that the first decision gives until the decision reverses, which marks that state's flip code (the highest half-LSB code that reads below target). It then sets swap, waits 4 cycles and does the same in the swap-high state from where it stands. Last, it walks one half-LSB a step to the rounded mean of the two flip codes, floor((f1 + f2 + 2) / 2) in half-LSB units, and holds it. done stays high throughout, because every code on the way lies within a few half-LSB steps of a valid code. An alarm that arrives during a search or a pass is kept and served when that ends.
+A talarm rising edge sets a pending flag asynchronously, and busy rises at once, also when the clock is stopped. The host must then run clk and apply the calibration differential until busy falls. The flag passes two flops, the replica tail is turned on and the logic waits 120 cycles (6 us) for the replica to come up. While done is high the switch's gate ramps from a current taken from the reference, so its timing does not follow the code, and it pauses for 1.5 to 2 us where the replica starts to conduct, so that the lanes move by less than 0.2% as the replica turns on. It reaches 90% of the supply 3.2 to 3.7 us after rep_en rises and turns off over about 4 us at the end. The pass then walks the held code one half-LSB a step, five cycles a step, with the comparator fired once a step. In the swap-low state it walks in the direction that the first decision gives until the decision reverses, which marks that state's flip code (the highest half-LSB code that reads below target). It then sets swap, waits 4 cycles and does the same in the swap-high state from where it stands. Last, it walks one half-LSB a step to the rounded mean of the two flip codes, floor((f1 + f2 + 2) / 2) in half-LSB units, and holds it. done stays high throughout, because every code on the way lies within a few half-LSB steps of a valid code. An alarm that arrives during a search or a pass is kept and served when that ends.
 
 The first decision of a pass comes in the cycle that starts at the 125th rising edge of clk after the talarm edge, and each half-LSB step takes 5 cycles (250 ns). A pass that would step past code 0 or 63.5, or that reaches 128 steps, ends at once with range_err high and holds the code it has. range_err clears at the next search or pass that ends normally.
 
 A pass at ss_cold after a code held from 27 C is shown below (recal bench, CI run of commit fbccd48, extracted trim_dac and replica). The code walks up one half-LSB a step from 24.5 to the flips near 46.5 (46 steps in all) and holds 46.5, the code of a fresh power-up at -40 C. The short dip of the lane current near 16.4 us is the 31.5 to 32 step, where every code line switches and the skew between their buffers shows for about 10 ns. That excursion beyond the settled levels on either side of a step is the glitch figure, which the project holds to 0.5%. It reads 7.71% at ss_cold, 6.81% at ff_hot and up to 3.20% over the ten mismatch samples, against 0.22% at tt, where the pass moves only three steps (recal bench, CI run of commit cfaef80), so the lanes do feel the carry steps of a pass today (listed in signoff/pending).
 
-The switch's ramp currents are copied from iin, so the replica turns on more slowly at low codes. Its gate reaches 90% of the supply 3.9 us after rep_en rises at tt's held code 22.5 and 2.3 us at ss_cold's 46.5, but 6.5 us at ff_hot's 8.5 and 5.3 to 7.1 us at code 6.5 (replica_switch bench with done high, CI run of commit cfaef80). Where that is longer than the 6 us that the pass waits, the first decisions of a pass can come while the replica is still turning on. This is listed in signoff/pending with the switching figure at code 6.5.
+The replica's turn-on is the same at every code. Its gate reaches 90% of the supply 3.16 to 3.73 us after rep_en rises at tt, ss_cold and ff_hot, at the searched code and with codes 6.5 and 51.5 held, well inside the 6 us that the pass waits, and the lanes move by at most 0.109% as it turns on or off (replica_switch bench with done high, extracted trim_dac and replica, on the mended switch before the CI run).
 
 ![background pass](recal_pass.png)
 

@@ -368,3 +368,53 @@ At 0.5 ns the sample-3 pass takes another route (14 steps in 10.38 us against 16
 **ready falls again after a deep dip.** About 0.37 us after vdd is back above 1.62 V from 0.80 V, supply-good drops for about 35 ns at tt while reference-good is still rising, so ready falls once more (dip bench at tt, schematic bias_ref). It restarts the wait after ready, which is why the fresh search after that dip ends 4.46 us after vdd returns at tt against 4.03 to 4.08 us at ss_cold and ff_hot, and after a restore with load still high it starts a background pass. Qualifying supply-good with a settled reference-good in bias_ref would remove it. bias_ref is unchanged for now, and the case is listed in signoff/pending.
 
 **The replica switch at low codes.** With code 6.5 held, the turn-on moves the lanes 0.236% at ss_cold against 0.2%, and the switch gate reaches 90% 6.6 us (tt) and 7.1 us (ff_hot) after rep_en, and 6.5 us at ff_hot's own searched code 8.5, beyond the pass's 6 us wait. The ramp currents follow iin, which is 0.44 of its tt value at code 6.5. The switch and the wait are sized in the next piece of work; the circuit is unchanged here and the row is listed in signoff/pending.
+
+## Comparator drains and offset
+
+Figures come from benches/comparator.sp (`signoff sim signoff/niktailcal.toml comparator`, schematic strongarm in its calibration fixture, 0.5 mV of input, nine decisions) and the offset fixture benches/model/strongarm_offset.sp over 30 samples at tt.
+
+**Drains above the supply.** At the clock edge node_a and node_b rose 0.634 V (tt), 0.486 V (ss_cold) and 0.721 V (ff_hot) above vdd, which forward-biases the reset pfets' drain junctions. Short reset pfets alone (0.42/0.15) still gave +0.457 V at tt, because most of the lift is the pair's channel forming on about 15 fF of floating drain. Each drain now carries a 3/2 NMOS gate (about 50 fF with the wire), and the drain reset pfets went from 0.42/2 to 0.42/0.5: 0.110, 0.095 and 0.143 V. The resolve time at 0.5 mV went from 3.24 to 4.26 ns at ss_cold.
+
+**Drain capacitance with the weak reset.** With the capacitors and the old 0.42/2 drain reset, the inputs were still 52 mV off their sources 50 ns after the firing edge at tt (13 mV before), because the reset took about 45 ns to recharge the drains. The 0.42/0.5 reset recharges them in about 25 ns and leaves 8.0 mV at 50 ns and 0.13 mV at the next decision.
+
+**A delayed drain reset.** Releasing 1/0.15 drain reset pfets through two long-channel inverters, with no added capacitance, held the drains to 0.10 V at ff_hot, but the kickback peak on the inputs rose to 223 mV and the trip shift in the circuit was no smaller. It was not kept.
+
+**Offset.** The committed fixture stepped at up to 2 ns, which mis-steps the longer evaluation once the drains carry capacitance: with 4/2 capacitors 18 of 30 samples decided erratically along the ramp (2.80 mV). The fixture now steps at 0.25 ns, where the old comparator reads 2.61 mV (2.71 mV at 2 ns). The capacitors alone gave 1.98 mV, longer latch nfets (4/1) gave nothing, and the 24/1 pair with the capacitors and the short drain reset gives 1.74 mV.
+
+**The trip moves with the kick.** The comparator's kick into the replica's sense nodes shifts the tail current at which it flips against the replica from +0.23% to +0.63% of the DC trip, with the same sign in both swap states, so the swapped search does not cancel it (benches/model/trip.sp at tt). Two decisions at tt lie 0.39 mV from the trip, and they now reverse: the tt search holds 23.5 where it held 22.5, and the lanes read +2.14 dBm against +1.97 dBm (iip3 bench). The 16/1 pair with the capacitors gives +0.43% and moves the code to 23, so the larger pair was kept for its offset. The error model sees the same shift (comparator_common_error_mv 0.46 against 0.24) and holds 23.5 too.
+
+**Trapezoidal steps and the new drains.** Under the trapezoidal rule at the iip3 bench's 1 ns step limit the search at ss_cold decided two inputs of 1.09 mV wrongly and held 45.5. At 0.2 and 0.5 ns, and under gear at 1 ns, it holds 46.5. The iip3 search now runs under gear at the same cost (160 to 180 s a corner), as every other whole-circuit search does.
+
+## Replica switch at every code
+
+Figures come from benches/replica_switch.sp at the searched code and with codes 6.5 and 51.5 held, extracted trim_dac and replica.
+
+**Ramp currents from iin.** The ramp currents were copied from iin, so at code 6.5 the switch gate reached 90% 6.63 us (tt), 5.32 us (ss_cold) and 7.08 us (ff_hot) after rep_en, beyond the pass's 6 us wait, and the turn-on moved the lanes 0.236% at ss_cold. The ramp bias now comes from the reference through a 4/1 PMOS on vbp into the local diode pair, so nothing of the driver hangs on iin. A 0.42 um wide device on vbp gave its largest current at ss_cold (narrow-width effect), and the 4 um device tracks the core units.
+
+**A linear ramp from the reference.** With the code-independent ramp, the lane step at code 6.5 grows as the ramp shortens: 0.59% at a 2.3 us turn-on and 0.31% at 4.1 us (ss_cold). No linear ramp meets both the 6 us wait and 0.2%. A 50 fF MIM capacitor from rep_gate to rep_cancel now holds the gate on a Miller plateau for 1.5 to 2 us where the replica turns on, so its release and the cancellation both run slowly there, and the rest of the ramp is quick. The gate reaches 90% in 3.2 to 3.7 us at every corner and code.
+
+**Cancellation timing.** A stronger cancellation driver (0.84/1) moved the rep_cancel edge earlier but made it steep, and the cancellation overshot the release (0.33%, ss_cold, 6.5). XMCD is 4/0.5 with about 45 kohm of res_high_po in its source, so rep_cancel falls over the same span of gate voltage as the release (0.17%), and with the plateau 0.08%.
+
+**Kick at the rep_en edge.** With the Miller capacitor, rep_up's charge sharing into the gate reached iin through rep_cancel and gave a 0.1% spike within 20 ns of rep_en. A slower enable inverter made it 0.126%. A 5/5 NMOS gate on rep_cancel (about 0.2 pF) cuts the kick from about 8 mV to 2 mV there.
+
+**Turn-off.** A faster pull-down moved the lanes 0.28% (0.42/2) and 0.154% at ff_hot (0.42/6). It stays 0.42/8, a fall of about 4 us.
+
+## Output noise
+
+**Where the noise comes from.** A .noise breakdown at the held code (a deck equal to the noise bench within 0.1%) gives the mirror 51 to 67% of the output noise power, mostly thermal channel noise: its flicker noise is 11 to 17% of the total, bias_ref gives 18 to 31% and trim_dac about 11%. With the mirror's noise removed tt would still read about 0.118%.
+
+**Attempts.** Capacitors of 2 and 5 pF on the mirror drains (x0 to x3) raised the noise to 0.222% and 0.271% at tt, because the cascodes lose their source degeneration. 5 pF on each lane output gave 0.161% and loads the lane tail at the second harmonic. Units of 16/2 gave 0.144% at tt, but the settle error at ff_hot rose to 0.466 mV. Units of 11.2/1.4 gave 0.159% and kept the settling, but they double the charge that the replica's units release when it switches (0.245% at ss_cold, code 6.5). Source degeneration needs headroom that the lane cascodes at ss_cold and 1.62 V do not have (68 mV of margin). The mirror is unchanged for noise, and the stretch row stays listed at 0.169 to 0.198%.
+
+## Carry glitch
+
+The figures below come from a working copy of the circuit of commit 8ad85cb with the changes named, not from the landed circuit. Scratch figures come from a deck of niktailcal_core with four lane loads that steps the code across 15.5 to 16, 23.5 to 24 and 31.5 to 32 and back on a running clock, measured as niktailcal/recal.py measures the pass (schematic trim_dac). Recal figures come from the recal bench with trim_dac redrawn and extracted.
+
+**Register and equal loads.** A register of kit flops (two dfxtp_1 a bit, one for the line and one for its inverse, clocked on the falling edge of clk from one clkinv_4) fed true and complement lines into trim_dac, whose local inverters were removed, with dummy switch gates so that every line carried 32 gates. With buf_2 drivers the scratch deck still read 7.57% at ss_cold, one-sided and recovering with the mirror's time constant. The short switches' current depends on their drain, so a cell's cascode node sat 62 mV lower while it dumped to vss than while it fed iout, and each cell that turned on took that charge from iout.
+
+**A dump sink.** Dumping into an 8/1 NMOS diode like the mirror's input unit, instead of vss, holds the cascode node within 1 mV across the switch and gave 1.77% in the scratch deck.
+
+**Dummies on vdd.** Dummy gates with source and drain on vdd form their channels 1.1 V below vdd while the real switches hardly invert, so the lines with many dummies rose late. With the dummies on the sink and clkbuf_4 drivers the scratch deck read 0.52% at ss_cold.
+
+**Non-inverting drivers.** Through buf_2 or clkbuf_4 a rising line comes 25 ps (ff_hot) to 120 ps (ss_cold) after a falling one, so the output gates' charge reaches iout in two parts. clkinv_2 drivers fed from the flop that holds the inverse bring the split to 58, 11 and 22 ps (tt, ss_cold, ff_hot). On the recal bench this design read 2.61% at ss_cold and 2.75% at ff_hot, with the held codes, the step figures and the lane IIP3 after the pass unchanged, and the redrawn trim_dac (133.2 by 77.6 um, common-centroid array unchanged) passed DRC and LVS with its block row within 0.21%.
+
+**Why it is not in the circuit.** With the register, the complement lines and the larger extracted DAC, every whole-circuit run took about three times its CPU time (iip3 at tt 564 s against 166 s, recal at ss_cold 20 minutes), which CI's cost budget cannot carry, and the row was still missed. With every block schematic the iip3 bench at tt took 405 s against 150 s for the landed circuit, both searching to 22.5, so the cost comes from the register and the DAC's added devices rather than from the larger extraction. Two causes remain: the rising and falling lines still cross apart on the extracted DAC (a dip of 2.6% about 2 ns after the edge at ss_cold), and at ff_hot every half-LSB step reads 0.44 to 0.50% because one output switch's gate charge is left uncancelled at each step. The complement lines also move the lanes before the true lines cross half the supply, so the recal record's turn-on window, which ends at the first change of the true lines, read 0.438% of switching at ff_hot. A series 1 kohm and 1 pF on the DAC side of iout gave 0.55% with buf_2 drivers (scratch, ideal R and C), and is a capacitor that the search must settle through (F-1). The next candidates are charge cancellation within each bit, so that a half-LSB step leaves no net charge on iout, and a latch per bit whose two lines cross together.

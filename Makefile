@@ -89,7 +89,7 @@ talarm: logic layout
 flow:
 	$(PYTHON) logic/flow/run.py build/logic_flow
 
-# shortest benches at the crossings of the supply, temperature and passive ranges; not run by CI
+# shortest benches at the CI corners and the crossings of the supply, temperature and passive ranges; not run by CI
 .PHONY: crossings
 crossings: logic layout
 	$(PYTHON) crossings/run.py

@@ -114,14 +114,15 @@ if $held_done gt 6.5u
   set sound = 0
 end
 
-* Lane 0 is read over 200 ns from 1.5 us after the restore, and the replica tail's gate must
-* be down 1 us before that, so that the replica draws nothing from the shared gate lines.
+* Lane 0 is read over 200 ns from 6 us after the restore, and the replica tail's gate must
+* be down 1 us before that, so that the replica draws nothing from the shared gate lines. The
+* power-on reset turns the replica on, and after a restore its gate falls over about 4 us.
 foreach temperature 27 85
   option temp = $temperature
   alter Vheld_end dc = 1
   tran 1n 20u 0 10n
   let trestored = time[length(time) - 1]
-  let tfrom = trestored + 1.5u
+  let tfrom = trestored + 6u
   let tend = tfrom + 0.2u
   if trestored lt 18u
     alter Vheld_end dc = $&tend

@@ -420,9 +420,8 @@ Background recalibration as built, and CI cost
 The landed core with its background pass (commit 817077b) was read as a designer reads it,
 with the pass records of a clean-clone CI run (the E-cases). The plan for cheaper benches and
 for mending the blocks was then reviewed by reading (the F-cases). Each case below has its fix
-and the test or run that covers it. E-1, E-2, F-1, F-2 and F-4 are mended in the next piece of
-work, which also closes D-5; here they gained their rows, which stay in signoff/pending until
-then.
+and the test or run that covers it. Here they gained their rows, and the section below
+records how D-5, E-2 and F-2 were closed and where E-1, F-1 and F-4 stand.
 
 .. list-table::
    :header-rows: 1
@@ -543,3 +542,147 @@ then.
        the stored code came back with done high and no search, 0.009 to 0.129 us after vdd
        was back at 1.62 V. At tt a pass followed, because ready fell once more after the dip
        (listed as ready_glitch_after_deep_dip).
+
+Mended comparator and replica switch
+------------------------------------
+
+The comparator's drains, the replica switch and the carry glitch were taken up together.
+The comparator and the switch are mended in the circuit. The carry glitch is not: the one
+design that reduced it (a code register with complement lines and a redrawn trim_dac) cut it
+to about a third but tripled the CPU time of every whole-circuit run, so it was left out, and
+its rows stay listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 26 26
+
+   * - Id
+     - Now
+     - Fix
+     - Covered by
+   * - D-5
+     - Closed on the schematic with estimated wire loads. The pair drains peak 0.110 V
+       (tt), 0.095 V (ss_cold) and 0.143 V (ff_hot) above vdd, against 0.634, 0.486 and
+       0.721 V before.
+     - A 3/2 NMOS gate on each drain and 0.42/0.5 drain reset pfets (were 0.42/2), which
+       recharge the drains in about 25 ns. The input pair went from 16/1 to 24/1 for the
+       offset, which now reads 1.74 mV over 30 samples (2.61 mV before, fixture at a
+       0.25 ns step).
+     - benches/comparator.sp in the calibration fixture and the rows
+       comparator_drain_overshoot (at most 0.3 V), comparator_resolve (at most 10 ns at
+       0.5 mV, 4.26 ns at ss_cold) and comparator_decisions at every CI corner. The row on
+       the extracted comparator comes when strongarm is drawn.
+   * - E-1
+     - Open. 7.71% at ss_cold and 6.81% at ff_hot against 0.5% (CI run of commit 3c2c229).
+       A register with complement lines, a dump sink and equal line loads in trim_dac gave
+       2.61% and 2.75% on the recal bench (extracted redrawn trim_dac), at three times the
+       CPU time.
+     - Not in the circuit. The attempts and the next candidates are in the design notes
+       (Carry glitch).
+     - recal_glitch and recal_glitch_mismatch, listed in signoff/pending.
+   * - E-2
+     - Closed. The switching rows hold at codes 6.5, the searched code and 51.5 at every CI
+       corner, at most 0.109% before the CI run (0.236% at ss_cold and code 6.5 before).
+     - The switch's ramp bias comes from the reference (vbp), and a 50 fF Miller capacitor
+       holds its gate on a plateau where the replica turns on, so its release and the
+       cancellation run slowly there.
+     - replica_switch_on, replica_switch_off and the ``*_code_ends`` rows.
+   * - F-1
+     - Nothing loads iin: no filter was added, and the switch driver's bias device left
+       iin. The settling error at the decision fell from 0.174 to 0.025 mV at ff_hot and
+       from 0.206 to 0.146 mV at ss_cold (settle bench, table below).
+     - No filter on the lanes' gate line.
+     - The settle bench in ``make crossings``.
+   * - F-2
+     - Closed. The switch gate reaches 90% 3.2 to 3.7 us after rep_en at every corner and
+       code, against the 6 us that the pass waits (6.5 to 7.1 us at the low codes before).
+     - As E-2. The ramp no longer follows the code.
+     - ``switch_turn_on_us`` beside ``pass_wait_us`` in the replica_switch bench.
+   * - F-4
+     - Open with E-1. The register was built in the attempt above, and the iip3 bench with
+       every block schematic took 405 s at tt against 150 s without it.
+     - Not in the circuit.
+     - The glitch rows, once a register is in the core.
+
+The comparator change moves the held code at tt. Its kick into the replica's sense nodes
+shifts the trip by +0.63% of the tail current in both swap states (+0.23% before, trip deck
+at tt), which the swapped search does not cancel, and two decisions that lie 0.39 mV from
+the trip reverse: tt now holds 23.5 where it held 22.5. The same deck gives +1.41% at ff_hot
+and +0.03% at ss_cold. At ff_hot the flip then fell outside the deck's ramp of 1% either side
+of the DC trip, and the model bench stopped in the first CI run of the change (commit
+f55ca2b); the ramp now spans 2% either side at the same 0.2% a decision. At ss_cold the iip3 bench's search
+under the trapezoidal rule at a 1 ns step limit decided two 1.09 mV inputs wrongly (45.5);
+the search now runs under gear, as the other whole-circuit searches do, and holds 46.5.
+
+Margins after the mends
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` now runs the settle and noise benches too, and the margins bench prints
+the lane-to-replica current ratio (five lane units over four replica units, read during the
+search). Before: the command on the circuit of commit 8ad85cb. After: the same command on
+commit f55ca2b. trim_dac and replica are extracted, the other blocks schematic, and the
+margins bench runs on schematics. Each cell gives before / after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 15 15 13 12 10
+
+   * - Corner
+     - Held code
+     - Lane IIP3 (dBm)
+     - Closest decision (mV)
+     - Settling error (mV)
+     - Noise (%)
+     - Lane to replica
+   * - tt
+     - 22.5 / 23.5
+     - 1.968 / 2.139
+     - 0.393 / 0.393
+     - 0.081 / 0.069
+     - 0.182 / 0.181
+     - 1.250 / 1.250
+   * - ss_cold
+     - 46.5 / 46.5
+     - 2.085 / 2.086
+     - 1.093 / 1.094
+     - 0.206 / 0.146
+     - 0.169 / 0.169
+     - 1.247 / 1.247
+   * - ff_hot
+     - 8 / 8.5
+     - 1.776 / 1.946
+     - 0.235 / 0.236
+     - 0.174 / 0.025
+     - 0.198 / 0.198
+     - 1.252 / 1.252
+   * - ff, 125 C, 1.62 V
+     - 7.5 / 8
+     - 1.706 / 1.858
+     - 0.546 / 0.545
+     - 0.025 / 0.026
+     - 0.200 / 0.199
+     - 1.252 / 1.252
+   * - ss, 125 C, passives low
+     - 6.5 / 6.5
+     - 1.816 / 1.818
+     - 1.165 / 1.166
+     - 0.058 / 0.031
+     - 0.204 / 0.204
+     - 1.244 / 1.244
+   * - ff, -40 C, passives high
+     - 51.5 / 51.5
+     - 2.008 / 2.010
+     - 0.590 / 0.591
+     - 0.307 / 0.295
+     - 0.167 / 0.167
+     - 1.253 / 1.253
+
+The held code is the iip3 bench's, and the noise is taken at the code that the noise bench's
+own search holds (23.5 at tt after the change). The closest decision is the settle bench's
+smallest comparator input over the twelve decisions of both searches, and the settling error
+its largest difference between the input at the 20 MHz clock and at 5 MHz, with the same
+twelve trial codes in every run. The settling error above 0.1 mV at ss_cold and at ff,
+-40 C with high passives comes from the first decisions of a search, 9 to 30 mV from the
+trip; the decisions within 2 mV of the trip settle to within 0.026 mV. Every calibration
+finished within 4.24 us of the supply reaching 1.62 V, and every device margin kept at least
+68 mV (the lane cascodes at ss_cold), unchanged by the mends.

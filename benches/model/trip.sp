@@ -7,9 +7,9 @@ niktailcal model block: replica sense curves and the comparator's trip in both s
 * applies, its offset and the sense nodes' kickback included.
 .param swap_level=0
 .param itrip=25u
-.param span=0.01
+.param span=0.02
 .param ramp_start=0.3u
-.param ramp_stop=1.8u
+.param ramp_stop=3.3u
 .csparam vsupply={vdd}
 .param first_fire=400n
 .param period=150n
@@ -27,7 +27,9 @@ Rswap swap_src swap 1k
 Xreplica vdd 0 vcalp vcaln swap tail inp inn replica
 
 * Tail from 8/1 units like dist_mirror's, four of them, fed by the bench current. Ibench
-* ramps by span either side of itrip; the DC sweeps override it.
+* ramps by span either side of itrip; the DC sweeps override it. The comparator's kick moves
+* its flip up to 1.4% above the DC trip (ff_hot), so the ramp spans 2% either side, at 0.2% a
+* decision.
 Ibench vdd iin pwl(0 {itrip * (1 - span)} {ramp_start} {itrip * (1 - span)} {ramp_stop} {itrip * (1 + span)})
 XMBI iin iin 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Vtail tail sink 0

@@ -109,7 +109,7 @@ The held codes are 22.5 at tt, 46.5 at ss_cold and 8 at ff_hot, and the error mo
 
 The datasheet, doc/datasheet.md, gives the electrical characteristics over the corners, the calibration sequence and the yield. `make yield` runs the error model over 10,000 mismatch samples and writes doc/yield.md.
 
-`make crossings` runs each block's shortest bench, iip3 and powerup at the crossings of the supply, temperature and passive ranges, outside CI. On commit 90bc87f, with trim_dac and replica extracted, the least lane IIP3 there was +1.71 dBm (ff, 125 C, 1.62 V), the held codes ran from 6.5 to 51.5, and every calibration finished within 3.69 us. doc/design_review.rst has the table.
+`make crossings` runs each block's shortest bench, iip3, powerup, settle and noise at the CI corners and at the crossings of the supply, temperature and passive ranges, outside CI. On commit f55ca2b, with trim_dac and replica extracted, the least lane IIP3 was +1.82 dBm (ss, 125 C, 1.62 V, passives low), the held codes ran from 6.5 to 51.5, every calibration finished within 4.24 us, and the closest decision of a search lay 0.236 mV from the trip (ff_hot). doc/design_review.rst has the table.
 
 Everything not met or not built yet is listed in signoff/pending, which CI prints.
 
@@ -130,7 +130,7 @@ Besides signoff, the checks use ngspice, Verilator, Icarus Verilog, Magic, Netge
 | `make flow` | runs sar_ctrl through the OpenROAD flow as the flow bench does, about 4 minutes |
 | `make yield` | the error model's mismatch-yield sweep, 10,000 samples at tt, about 7 minutes; writes doc/yield.md |
 | `make datasheet-plots` | redraws the datasheet's plots from the last signoff run and doc/yield_histogram.csv |
-| `make crossings` | the crossings, about 5 minutes on 8 cores |
+| `make crossings` | the CI corners and the crossings, 54 runs, about 17 minutes with six jobs (`--jobs`, four by default) |
 | `make talarm` | frozen-code lane IIP3 after the die cools, codes held from 27 C and 125 C, tt, ss and ff at 1.62 V, 27 runs; writes doc/talarm.md |
 | `make cost` | CPU time of the last `signoff run`, bench by bench, from its run folders; writes doc/ci_cost.md |
 

@@ -383,6 +383,8 @@ Figures come from benches/comparator.sp (`signoff sim signoff/niktailcal.toml co
 
 **The trip moves with the kick.** The comparator's kick into the replica's sense nodes shifts the tail current at which it flips against the replica from +0.23% to +0.63% of the DC trip, with the same sign in both swap states, so the swapped search does not cancel it (benches/model/trip.sp at tt). Two decisions at tt lie 0.39 mV from the trip, and they now reverse: the tt search holds 23.5 where it held 22.5, and the lanes read +2.14 dBm against +1.97 dBm (iip3 bench). The 16/1 pair with the capacitors gives +0.43% and moves the code to 23, so the larger pair was kept for its offset. The error model sees the same shift (comparator_common_error_mv 0.46 against 0.24) and holds 23.5 too.
 
+**The trip deck's ramp.** The model's trip deck ramps the tail 1% either side of the DC trip and reads where the comparator flips. With the new comparator the flip lies +1.41% above the DC trip at ff_hot, so it never flipped, and the model bench stopped at ff_hot in the CI run of commit f55ca2b, which also left the planted fault code_lines_crossed with nothing to catch. The ramp now spans 2% either side over twice the time, at the same 0.2% a decision, and the model bench at ff_hot holds 8.5 like the circuit (0.024 dB, 159 s).
+
 **Trapezoidal steps and the new drains.** Under the trapezoidal rule at the iip3 bench's 1 ns step limit the search at ss_cold decided two inputs of 1.09 mV wrongly and held 45.5. At 0.2 and 0.5 ns, and under gear at 1 ns, it holds 46.5. The iip3 search now runs under gear at the same cost (160 to 180 s a corner), as every other whole-circuit search does.
 
 ## Replica switch at every code
@@ -418,3 +420,5 @@ The figures below come from a working copy of the circuit of commit 8ad85cb with
 **Non-inverting drivers.** Through buf_2 or clkbuf_4 a rising line comes 25 ps (ff_hot) to 120 ps (ss_cold) after a falling one, so the output gates' charge reaches iout in two parts. clkinv_2 drivers fed from the flop that holds the inverse bring the split to 58, 11 and 22 ps (tt, ss_cold, ff_hot). On the recal bench this design read 2.61% at ss_cold and 2.75% at ff_hot, with the held codes, the step figures and the lane IIP3 after the pass unchanged, and the redrawn trim_dac (133.2 by 77.6 um, common-centroid array unchanged) passed DRC and LVS with its block row within 0.21%.
 
 **Why it is not in the circuit.** With the register, the complement lines and the larger extracted DAC, every whole-circuit run took about three times its CPU time (iip3 at tt 564 s against 166 s, recal at ss_cold 20 minutes), which CI's cost budget cannot carry, and the row was still missed. With every block schematic the iip3 bench at tt took 405 s against 150 s for the landed circuit, both searching to 22.5, so the cost comes from the register and the DAC's added devices rather than from the larger extraction. Two causes remain: the rising and falling lines still cross apart on the extracted DAC (a dip of 2.6% about 2 ns after the edge at ss_cold), and at ff_hot every half-LSB step reads 0.44 to 0.50% because one output switch's gate charge is left uncancelled at each step. The complement lines also move the lanes before the true lines cross half the supply, so the recal record's turn-on window, which ends at the first change of the true lines, read 0.438% of switching at ff_hot. A series 1 kohm and 1 pF on the DAC side of iout gave 0.55% with buf_2 drivers (scratch, ideal R and C), and is a capacitor that the search must settle through (F-1). The next candidates are charge cancellation within each bit, so that a half-LSB step leaves no net charge on iout, and a latch per bit whose two lines cross together.
+
+**The replica after a restore.** The power-on reset turns the replica on, and with the new fast pull-up its gate is fully up by the time a restore ends the wait, so after the restore it falls over about 3.5 us. The drift deck reads the lanes only once the replica's gate has been down for 1 us, and its reading 1.5 us after the restore found the gate still up at every corner, so the drift row printed nothing in the CI run of commit f55ca2b. The deck now reads 6 us after the restore (gate down 3.1 to 4.0 us after it), and gives 19.43, 19.31 and 19.35% at tt, ss_cold and ff_hot against 19.24 to 19.35% before. The iip3 and recal records, which start 1.3 and 3.8 us after their restores, now hold the end of that turn-off, which moves the lanes by less than 0.11% (replica_switch rows).

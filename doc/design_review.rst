@@ -562,8 +562,8 @@ its rows stay listed.
      - Covered by
    * - D-5
      - Closed on the schematic with estimated wire loads. The pair drains peak 0.110 V
-       (tt), 0.095 V (ss_cold) and 0.143 V (ff_hot) above vdd, against 0.634, 0.486 and
-       0.721 V before.
+       (tt), 0.095 V (ss_cold) and 0.143 V (ff_hot) above vdd (CI run of commit f5e83bc),
+       against 0.634, 0.486 and 0.721 V before.
      - A 3/2 NMOS gate on each drain and 0.42/0.5 drain reset pfets (were 0.42/2), which
        recharge the drains in about 25 ns. The input pair went from 16/1 to 24/1 for the
        offset, which now reads 1.74 mV over 30 samples (2.61 mV before, fixture at a
@@ -573,7 +573,8 @@ its rows stay listed.
        0.5 mV, 4.26 ns at ss_cold) and comparator_decisions at every CI corner. The row on
        the extracted comparator comes when strongarm is drawn.
    * - E-1
-     - Open. 7.71% at ss_cold and 6.81% at ff_hot against 0.5% (CI run of commit 3c2c229).
+     - Open. 7.79% at ss_cold, 6.89% at ff_hot and up to 3.95% over the samples against
+       0.5% (CI run of commit f5e83bc).
        A register with complement lines, a dump sink and equal line loads in trim_dac gave
        2.61% and 2.75% on the recal bench (extracted redrawn trim_dac), at three times the
        CPU time.
@@ -582,7 +583,9 @@ its rows stay listed.
      - recal_glitch and recal_glitch_mismatch, listed in signoff/pending.
    * - E-2
      - Closed. The switching rows hold at codes 6.5, the searched code and 51.5 at every CI
-       corner, at most 0.109% before the CI run (0.236% at ss_cold and code 6.5 before).
+       corner, at most 0.093% on and 0.109% off (ff_hot, CI run of commit f5e83bc), against
+       0.236% at ss_cold and code 6.5 before. The recal bench reads at most 0.109%, and
+       0.114% over the mismatch run.
      - The switch's ramp bias comes from the reference (vbp), and a 50 fF Miller capacitor
        holds its gate on a plateau where the replica turns on, so its release and the
        cancellation run slowly there.
@@ -594,8 +597,9 @@ its rows stay listed.
      - No filter on the lanes' gate line.
      - The settle bench in ``make crossings``.
    * - F-2
-     - Closed. The switch gate reaches 90% 3.2 to 3.7 us after rep_en at every corner and
-       code, against the 6 us that the pass waits (6.5 to 7.1 us at the low codes before).
+     - Closed. The switch gate reaches 90% 3.16 to 3.73 us after rep_en at every corner and
+       code (CI run of commit f5e83bc), against the 6 us that the pass waits (6.5 to 7.1 us
+       at the low codes before).
      - As E-2. The ramp no longer follows the code.
      - ``switch_turn_on_us`` beside ``pass_wait_us`` in the replica_switch bench.
    * - F-4

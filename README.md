@@ -67,45 +67,47 @@ The replica is one long strip because its 76 resistor units sit in two rows, one
 
 ## Results
 
-The figures below come from the clean-clone run of .ci/run (`make test`) on commit 3c2c229 (the run of cfaef80 gave the same figures), whose table `signoff run` writes to build/signoff/niktailcal/spec/table.md. trim_dac and replica are simulated from their extracted netlists (capacitance only) in every bench that holds them, while bias_ref, dist_mirror, strongarm and the kit's standard cells stay schematic with estimated wire loads. signoff's table reads "met on the schematic" for every analog row, because every bench also holds cells that are simulated from their schematics. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and the mismatch runs use fixed seeds at tt.
+The figures below come from the clean-clone run of .ci/run (`make test`) on commit f5e83bc, whose table `signoff run` writes to build/signoff/niktailcal/spec/table.md. trim_dac and replica are simulated from their extracted netlists (capacitance only) in every bench that holds them, while bias_ref, dist_mirror, strongarm and the kit's standard cells stay schematic with estimated wire loads. signoff's table reads "met on the schematic" for every analog row, because every bench also holds cells that are simulated from their schematics. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and the mismatch runs use fixed seeds at tt.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Lane IIP3 after calibration, tt | at least +1 dBm | +1.97 dBm | tt | met, extracted core |
-| Lane IIP3 after calibration, every corner | at least +1 dBm | +1.78 dBm | ff_hot | met, extracted core |
+| Lane IIP3 after calibration, tt | at least +1 dBm | +2.14 dBm | tt | met, extracted core |
+| Lane IIP3 after calibration, every corner | at least +1 dBm | +1.95 dBm | ff_hot | met, extracted core |
 | Lane IIP3 after calibration, 10 mismatch samples | at least +1 dBm | +1.89 dBm | tt sample 4 | met, extracted core |
-| IIP3 spread over corners and mismatch | at most 2.0 dB | 0.37 dB | ff_hot to tt sample 7 | met, extracted core |
+| IIP3 spread over corners and mismatch | at most 2.0 dB | 0.26 dB | tt sample 4 to tt sample 3 | met, extracted core |
 | Lane IIP3 with the tt code held, no calibration | (reported) | -0.52 to +5.82 dBm | ss_cold to ff_hot | stretch, missed at ss_cold |
-| Calibration time after vdd reaches 1.62 V, 1 us ramp | at most 5 us | 4.23 us | tt | met, extracted core |
+| Calibration time after vdd reaches 1.62 V, 1 us ramp | at most 5 us | 4.24 us | tt | met, extracted core |
 | Calibration time, 100 us ramp (project row) | at most 5 us | 0 us | tt | met, extracted core |
-| Supply current less the delivered outputs, replica tail off | at most 300 uA | 88.3 uA | tt | met, extracted core |
+| Supply current less the delivered outputs, replica tail off | at most 300 uA | 89.4 uA | tt | met, extracted core |
 | Worst output from the mean of four, 30 mismatch samples, at the searched code | at most 3% | 1.77% | tt sample 21 | met, extracted core |
 | Output change from 1.62 to 1.98 V, code frozen | at most 4% | 0.10% | ss_cold, -40 C | met, extracted core |
 | Reference start-up after 1.62 V, 1 us and 100 us ramps | at most 5 us | 0.26 us | tt, 1 us | met, extracted trim_dac |
-| Model lane IIP3 against the transistors | at most 0.5 dB | 0.15 dB | ff_hot | met, model against extracted core |
+| Model lane IIP3 against the transistors | at most 0.5 dB | MODEL_WORST dB | MODEL_WHERE | met, model against extracted core |
 | Search logic, self-checking bench | 0 failures | 0 | | met, RTL |
 | Search logic, reset test in Icarus | 0 unknown outputs | 0 | | met, RTL |
 | Search logic through the sky130_fd_sc_hd flow | 0 violations | 0 | | met, routed |
 | Worst setup slack, slow and fast, 5% derate | at least 0 ns | 4.748 ns | | met, routed |
 | Worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.211 ns | | met, routed |
 | Cascode margins at the crossings that the corners reach (three project rows) | at least 50 mV | 111 mV | ff_hot at -40 C | met, extracted core |
-| Lane IIP3 after a background pass, code held at 27 C (project rows) | at least +1 dBm | +1.92 dBm | ff_hot; +1.93 dBm over 10 samples | met, extracted core |
-| Held code after the pass against a fresh power-up (project rows) | at most 0.5 LSB | 0.5 LSB | tt and four samples | met, extracted core |
+| Lane IIP3 after a background pass, code held at 27 C (project rows) | at least +1 dBm | +1.93 dBm | ff_hot; +1.93 dBm over 10 samples | met, extracted core |
+| Held code after the pass against a fresh power-up (project rows) | at most 0.5 LSB | 0.5 LSB | sample 1 and others; 0 at every corner | met, extracted core |
 | talarm to the end of the pass (project rows) | at most 50 us | 18.4 us | ss_cold | met, extracted core |
 | Largest lane current step during a pass (project rows) | at most 5% | 3.84% | ff_hot | met, extracted core |
-| Lane current peak while the replica tail turns on or off, recal (project rows) | at most 0.2% | 0.12% | ss_cold | met, extracted core |
-| Largest lane excursion beyond the settled levels at a pass step (project rows) | at most 0.5% | 7.71% | ss_cold; 3.20% over 10 samples | missed, listed |
-| Same as the recal peak, core at the searched code (replica_switch, on and off) | at most 0.2% | 0.093% (on), 0.062% (off) | ss_cold, tt | met, extracted core |
-| Same, codes 6.5 and 51.5 held (project rows) | at most 0.2% | 0.236% (on), 0.165% (off) | ss_cold, code 6.5 | on missed, listed |
+| Lane current peak while the replica tail turns on or off, recal (project rows) | at most 0.2% | 0.109% | ff_hot; 0.114% over 10 samples | met, extracted core |
+| Largest lane excursion beyond the settled levels at a pass step (project rows) | at most 0.5% | 7.79% | ss_cold; 3.95% over 10 samples | missed, listed |
+| Same as the recal peak, core at the searched code (replica_switch, on and off) | at most 0.2% | 0.093% (on), 0.109% (off) | ff_hot | met, extracted core |
+| Same, codes 6.5 and 51.5 held (project rows) | at most 0.2% | 0.082% (on), 0.101% (off) | ff_hot, code 6.5 | met, extracted core |
+| Comparator pair drains above vdd, comparator bench (project row) | at most 0.3 V | 0.143 V | ff_hot | met, schematic strongarm |
+| Comparator resolve time at 0.5 mV, and wrong decisions (project rows) | at most 10 ns, 0 | 4.26 ns, 0 | ss_cold | met, schematic strongarm |
 | Code change after a dip to 1.30 V, clock running and stopped (project rows) | 0 | 0 | every corner | met, extracted core |
-| Lane error 1 us after vdd is back above 1.62 V (project rows) | at most 10% | 0.080% | ss_cold, clock running | met, extracted core |
+| Lane error 1 us after vdd is back above 1.62 V (project rows) | at most 10% | 0.027% | ff_hot, clock running | met, extracted core |
 | Fresh search after a dip below the power-on trip (project rows) | within 5 us, same code | 4.46 us, code unchanged | tt | met, extracted core |
 | Dip ending at the trip, another code held with done high (project row) | 0 | 0 | every corner | met, extracted core |
 | Power-on reset trip, rising and falling, corners and 30 samples (project rows) | 0.9 to 1.2 V | 0.923 to 1.125 V; samples 0.969 to 1.076 V | ff_hot falling to ss_cold rising | met, schematic bias_ref |
-| Overdrive drift from 27 to 85 C, code frozen | at most 25% (stretch) | 19.3% | ff_hot | met, extracted core |
+| Overdrive drift from 27 to 85 C, code frozen | at most 25% (stretch) | 19.4% | tt | met, extracted core |
 | Output current noise at the searched code, 10 kHz to 100 MHz, estimate from .noise | at most 0.1% (stretch) | 0.198% | ff_hot | missed, extracted core |
 
-The held codes are 22.5 at tt, 46.5 at ss_cold and 8 at ff_hot, and the error model predicts 22.5, 46.5 and 8.5. With the code frozen from a power-up at 27 C, the lanes read +1.96 dBm at tt, -0.32 dBm at ss_cold (-40 C) and +5.30 dBm at ff_hot (125 C) at the corners' temperatures (recal bench, printed only), and the background pass brings them back to +1.92 to +2.07 dBm. The supply current falls from 148 uA to 88.3 uA at tt because the replica tail and the comparator are off once the code is held; the search logic's own power, which the Verilated logic does not draw in the analog benches, is 79.3 uW held (clock running) and 98.6 uW searching at 20 MHz (flow bench, routed, tt Liberty), about 44 and 55 uA at 1.8 V, and nothing with the clock stopped. The drawn cells pass DRC and LVS in signoff/niktailcal_drawn.toml (SIGNOFF PASS in the same run), with their block rows at every corner: the DAC's ratio of the currents at codes 46 and 17.5 lies within 0.21% of the device-count ratio (limit 1%), and the replica trips within 0.02% of the 23:8 branch ratio (limit 1%). signoff/niktailcal.toml ended SIGNOFF OPEN in the same run: every row that missed stands in signoff/pending (the glitch rows, the switching row at code 6.5 and the stretch rows), and everything else passed. All five planted faults are caught: a lane of dist_mirror with one unit missing fails iip3 (+0.91 dBm at ff_hot), code bits 4 and 5 crossed at the top level fail model_iip3 at ss_cold (1.63 dB), the held mean without its rounding term and a pass that steps a whole LSB fail logic_bench (1810 and 1684 failures), and a replica tap wired one unit off fails LVS. 
+The held codes are 23.5 at tt, 46.5 at ss_cold and 8.5 at ff_hot, and the error model predicts the same three. With the code frozen from a power-up at 27 C, the lanes read +2.13 dBm at tt, -0.32 dBm at ss_cold (-40 C) and +5.30 dBm at ff_hot (125 C) at the corners' temperatures (recal bench, printed only), and the background pass brings them back to +1.93 to +2.13 dBm. The supply current at tt is 89.4 uA once the code is held, because the replica tail and the comparator are then off; the search logic's own power, which the Verilated logic does not draw in the analog benches, is 79.3 uW held (clock running) and 98.6 uW searching at 20 MHz (flow bench, routed, tt Liberty), about 44 and 55 uA at 1.8 V, and nothing with the clock stopped. The drawn cells pass DRC and LVS in signoff/niktailcal_drawn.toml (SIGNOFF PASS in the same run), with their block rows at every corner: the DAC's ratio of the currents at codes 46 and 17.5 lies within 0.21% of the device-count ratio (limit 1%), and the replica trips within 0.02% of the 23:8 branch ratio (limit 1%). signoff/niktailcal.toml ended SIGNOFF OPEN in the same run: every row that missed stands in signoff/pending (the glitch rows and the stretch rows), and everything else passed. All five planted faults are caught: a lane of dist_mirror with one unit missing fails iip3 (+0.94 dBm at ss_cold; +1.05 dBm at ff_hot, where the held code moved to 8.5), code bits 4 and 5 crossed at the top level fail model_iip3 at ss_cold (1.63 dB), the held mean without its rounding term and a pass that steps a whole LSB fail logic_bench (1810 and 1684 failures), and a replica tap wired one unit off fails LVS. 
 
 The datasheet, doc/datasheet.md, gives the electrical characteristics over the corners, the calibration sequence and the yield. `make yield` runs the error model over 10,000 mismatch samples and writes doc/yield.md.
 

@@ -421,4 +421,6 @@ The figures below come from a working copy of the circuit of commit 8ad85cb with
 
 **Why it is not in the circuit.** With the register, the complement lines and the larger extracted DAC, every whole-circuit run took about three times its CPU time (iip3 at tt 564 s against 166 s, recal at ss_cold 20 minutes), which CI's cost budget cannot carry, and the row was still missed. With every block schematic the iip3 bench at tt took 405 s against 150 s for the landed circuit, both searching to 22.5, so the cost comes from the register and the DAC's added devices rather than from the larger extraction. Two causes remain: the rising and falling lines still cross apart on the extracted DAC (a dip of 2.6% about 2 ns after the edge at ss_cold), and at ff_hot every half-LSB step reads 0.44 to 0.50% because one output switch's gate charge is left uncancelled at each step. The complement lines also move the lanes before the true lines cross half the supply, so the recal record's turn-on window, which ends at the first change of the true lines, read 0.438% of switching at ff_hot. A series 1 kohm and 1 pF on the DAC side of iout gave 0.55% with buf_2 drivers (scratch, ideal R and C), and is a capacitor that the search must settle through (F-1). The next candidates are charge cancellation within each bit, so that a half-LSB step leaves no net charge on iout, and a latch per bit whose two lines cross together.
 
-**The replica after a restore.** The power-on reset turns the replica on, and with the new fast pull-up its gate is fully up by the time a restore ends the wait, so after the restore it falls over about 3.5 us. The drift deck reads the lanes only once the replica's gate has been down for 1 us, and its reading 1.5 us after the restore found the gate still up at every corner, so the drift row printed nothing in the CI run of commit f55ca2b. The deck now reads 6 us after the restore (gate down 3.1 to 4.0 us after it), and gives 19.43, 19.31 and 19.35% at tt, ss_cold and ff_hot against 19.24 to 19.35% before. The iip3 and recal records, which start 1.3 and 3.8 us after their restores, now hold the end of that turn-off, which moves the lanes by less than 0.11% (replica_switch rows).
+**The replica after a restore.** The power-on reset turns the replica on, and with the new fast pull-up its gate is fully up by the time a restore ends the wait, so after the restore it falls over about 3.5 us. The drift deck reads the lanes only once the replica's gate has been down for 1 us, and its reading 1.5 us after the restore found the gate still up at every corner, so the drift row printed nothing in the CI run of commit f55ca2b. The deck now reads 6 us after the restore (gate down 3.1 to 4.0 us after it), and gives 19.43, 19.31 and 19.35% at tt, ss_cold and ff_hot against 19.24 to 19.35% before. The iip3 record, which starts 1.8 us after its restore, and the recal bench's frozen-code record, 3.7 us after its restore at ss_cold, now hold the end of that turn-off, which moves the lanes by less than 0.11% (replica_switch rows).
+
+**CI cost after the mends.** The clean-clone CI run of commit f5e83bc took 253.2 CPU-minutes (37.5 minutes on 8 cores, longest run 10.39 minutes for the powerup bench's 100 us ramp), against 234.8 in the run of commit 3c2c229. The iip3 mismatch runs grew most (25.8 against 20.5 CPU-minutes), where the search now runs under gear, and the model bench's trip deck runs twice as long with its wider ramp (8.0 against 7.5). The comparator bench adds 0.4. The figures are wall times on a loaded machine, which moved by up to 30% between runs of the same decks before.

@@ -82,7 +82,7 @@ The figures below come from the clean-clone run of .ci/run (`make test`) on comm
 | Worst output from the mean of four, 30 mismatch samples, at the searched code | at most 3% | 1.77% | tt sample 21 | met, extracted core |
 | Output change from 1.62 to 1.98 V, code frozen | at most 4% | 0.10% | ss_cold, -40 C | met, extracted core |
 | Reference start-up after 1.62 V, 1 us and 100 us ramps | at most 5 us | 0.26 us | tt, 1 us | met, extracted trim_dac |
-| Model lane IIP3 against the transistors | at most 0.5 dB | MODEL_WORST dB | MODEL_WHERE | met, model against extracted core |
+| Model lane IIP3 against the transistors | at most 0.5 dB | 0.024 dB | ff_hot | met, model against extracted core |
 | Search logic, self-checking bench | 0 failures | 0 | | met, RTL |
 | Search logic, reset test in Icarus | 0 unknown outputs | 0 | | met, RTL |
 | Search logic through the sky130_fd_sc_hd flow | 0 violations | 0 | | met, routed |

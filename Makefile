@@ -74,7 +74,7 @@ cost:
 clean:
 	rm -rf build spec
 
-# mismatch-yield sweep of the error model at tt, about 7 minutes on 2 cores; writes doc/yield.md
+# mismatch-yield sweep of the error model at tt, about 30 minutes on 2 cores; writes doc/yield.md
 .PHONY: yield
 yield: logic layout
 	$(PYTHON) -m niktailcal.yield_sweep

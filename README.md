@@ -130,7 +130,7 @@ Besides signoff, the checks use ngspice, Verilator, Icarus Verilog, Magic, Netge
 |---|---|
 | `make layout` | builds the two drawn cells (Magic and KLayout's Python module) |
 | `make flow` | runs sar_ctrl through the OpenROAD flow as the flow bench does, about 4 minutes |
-| `make yield` | the error model's mismatch-yield sweep, 10,000 samples at tt, about 7 minutes; writes doc/yield.md |
+| `make yield` | the error model's mismatch-yield sweep, 10,000 samples at tt, about 30 minutes on two jobs; writes doc/yield.md |
 | `make datasheet-plots` | redraws the datasheet's plots from the last signoff run and doc/yield_histogram.csv |
 | `make crossings` | the CI corners and the crossings, 54 runs, about 17 minutes with six jobs (`--jobs`, four by default) |
 | `make talarm` | frozen-code lane IIP3 after the die cools, codes held from 27 C and 125 C, tt, ss and ff at 1.62 V, 27 runs; writes doc/talarm.md |

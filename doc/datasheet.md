@@ -204,10 +204,10 @@ The table comes from the CI run of commit f5e83bc. The model's agreement limit i
 
 | Held code from | Mean | Sigma | Min | 0.1% | Max | Spread | Yield at +1 dBm | Code sigma |
 |---|---|---|---|---|---|---|---|---|
-| both searches (the product) | +2.00 dBm | 0.063 dB | +1.75 dBm | +1.81 dBm | +2.23 dBm | 0.48 dB | 100.00% | 0.38 LSB |
-| first search alone | +2.00 dBm | 0.283 dB | +0.99 dBm | +1.17 dBm | +3.07 dBm | 2.08 dB | 99.99% | 1.65 LSB |
+| both searches (the product) | +2.02 dBm | 0.056 dB | +1.82 dBm | +1.85 dBm | +2.21 dBm | 0.40 dB | 100.00% | 0.34 LSB |
+| first search alone | +2.03 dBm | 0.245 dB | +1.00 dBm | +1.26 dBm | +3.08 dBm | 2.08 dB | 100.00% | 1.43 LSB |
 
-The figures are the worst of four lanes in each sample, from `make yield` on commit 11824d3, before the comparator was mended. Its offset fixture now gives 1.74 mV over the same 30 samples (2.61 mV for the old comparator at the fixture's new 0.25 ns step), and its kick moves the trip by +0.63% at tt in both swap states, which the sweep's nominal model now carries. The swapped second search cuts the code spread by a factor of 4.4, because it cancels the replica pair's and the comparator's offsets, which dominate (a 4.2% trip sigma and 2.7 mV). The lane pairs themselves are taken as nominal in this sweep, while the transistor mismatch run (iip3_mismatch) holds them too.
+The figures are the worst of four lanes in each sample, from `make yield` on the circuit and benches of commit f5e83bc (the sweep's record says "dirty" because documents were being edited beside it). The mended comparator's offset is 1.74 mV over the 30 samples of its fixture (2.61 mV for the old comparator at the fixture's 0.25 ns step), and its kick moves the trip by +0.63% at tt in both swap states, which the nominal model carries, so the nominal code is 23.5. The swapped second search cuts the code spread by a factor of 4.2, because it cancels the replica pair's and the comparator's offsets, which dominate (a 4.2% trip sigma and 1.7 mV). The lane pairs themselves are taken as nominal in this sweep, while the transistor mismatch run (iip3_mismatch) holds them too.
 
 ![yield](yield_histogram.png)
 

@@ -145,18 +145,28 @@ XMRS11 ref_stack11 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.
 XMRK vss ref_ok vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * supply good
-* MGP (gate at vss) trips against the reference sink MGN plus the stack, near
-* Vtp + 0.5 V. The stack drops out once supply_ok is high, which gives about
-* 0.1 V of hysteresis. MGP draws from a 6-unit copy, so supply_ok stays low
-* whenever the reference is off.
+* MGP (gate at vss) trips against the sink MGN plus the stack, near Vtp + 0.4 V.
+* The stack drops out once supply_ok is high, which gives about 0.1 V of hysteresis.
+* MGP draws from a 6-unit copy, so supply_ok stays low whenever the reference is off.
 XMGC0 supply_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMGC1 supply_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMGC2 supply_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMGC3 supply_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMGC4 supply_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMGC5 supply_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMGP supply_ok vss supply_src vdd sky130_fd_pr__pfet_01v8 w=1.26 l=5.2 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XMGN supply_ok vn vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XMGP supply_ok vss supply_src vdd sky130_fd_pr__pfet_01v8 w=2.8 l=10.4 ad=0.812 as=0.812 pd=6.18 ps=6.18
+* MGN mirrors a long diode fed by four cascoded core units. A copy of vn sat in moderate
+* inversion, where its offset and that of the core pair moved the trip by 15 mV rms.
+XMGQ0 supply_ref_src0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMGR0 supply_ref vbpc supply_ref_src0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMGQ1 supply_ref_src1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMGR1 supply_ref vbpc supply_ref_src1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMGQ2 supply_ref_src2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMGR2 supply_ref vbpc supply_ref_src2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMGQ3 supply_ref_src3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMGR3 supply_ref vbpc supply_ref_src3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMGD supply_ref supply_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGN supply_ok supply_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGS0 supply_ok supply_ok_n supply_stack1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMGS1 supply_stack1 supply_ok_n supply_stack2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMGS2 supply_stack2 supply_ok_n supply_stack3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -155,8 +155,8 @@ XMGC3 supply_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=
 XMGC4 supply_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMGC5 supply_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMGP supply_ok vss supply_src vdd sky130_fd_pr__pfet_01v8 w=2.8 l=10.4 ad=0.812 as=0.812 pd=6.18 ps=6.18
-* MGN mirrors a long diode fed by four cascoded core units. A copy of vn sat in moderate
-* inversion, where its offset and that of the core pair moved the trip by 15 mV rms.
+* MGN mirrors a long diode fed by four cascoded core units, so the pull-down is set in
+* strong inversion, where the devices' offsets move it least.
 XMGQ0 supply_ref_src0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMGR0 supply_ref vbpc supply_ref_src0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMGQ1 supply_ref_src1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

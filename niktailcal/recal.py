@@ -82,8 +82,9 @@ def analyse(time, record, period=50e-9, dwell=20e-9, guard=2e-9, settle=100e-9):
     before it too. A step is a stretch of constant code after rep_en rises, settled over the clock period
     that ends guard before the next code. The last step ends where the second burst starts (or the
     record ends), so the replica is off by then. The switching peaks are measured from rep_en
-    rising to the first step against the current before it, and from rep_en falling to the
-    end against the last step's settled value. The pass may move the code a cycle before
+    rising to guard ahead of the first step against the current before it, and from rep_en
+    falling to the end against the last step's settled value. At a carry the code lines pass
+    other codes for about a nanosecond, so the first step's glitch starts before its code holds. The pass may move the code a cycle before
     rep_en falls, so the off window starts settle after the last step. The switch's gate ramps
     over about 1 us, and what it couples into the lanes lasts as long as the ramp.
 
@@ -119,7 +120,7 @@ def analyse(time, record, period=50e-9, dwell=20e-9, guard=2e-9, settle=100e-9):
     switch_pct = 0.0
     watched = [(start, stop) for start, stop in zip(changes[:-1], changes[1:])]
     watched.append((changes[-1], min(changes[-1] + settle, end)))
-    turning_on = (time >= on) & (time < changes[0])
+    turning_on = (time >= on) & (time < changes[0] - guard)
     turning_off = (time >= max(off, changes[-1] + settle)) & (time < end)
     if not np.any(turning_off):
         raise RecordError("the record ends before the replica has turned off")

@@ -133,6 +133,18 @@ def test_step_settling_is_not_a_switching_peak():
     assert analyse(TIME, record)["switch_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
+def test_first_step_carry_is_not_a_switching_peak():
+    # the code lines pass 17.5 for 1 ns on the way to 10.5, and the lane dips with them
+    record = pass_record()
+    skew = (TIME >= 2.0e-6 - STEP) & (TIME < 2.0e-6)
+    record["code"][skew] = 17.5
+    record["lane0"][(TIME >= 2.0e-6 - STEP) & (TIME < 2.01e-6)] = 15.0 * UNIT
+    result = analyse(TIME, record)
+    assert result["steps"] == 5
+    assert result["switch_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["glitch_pct"] == pytest.approx(100 * 1.0 / 16.25, rel=1e-6)
+
+
 def test_last_step_settling_as_rep_en_falls():
     record = pass_record()
     record["code"][TIME >= OFF - 50e-9] = 12.0

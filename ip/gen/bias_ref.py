@@ -83,8 +83,8 @@ o('* MGP draws from a 6-unit copy, so supply_ok stays low whenever the reference
 for i in range(6):
     o(mos('MGC%d' % i, 'supply_src', 'vbp', 'vdd', 'vdd', 'p', 8, 1))
 o(mos('MGP', 'supply_ok', 'vss', 'supply_src', 'vdd', 'p', 2.8, 10.4))
-o('* MGN mirrors a long diode fed by four cascoded core units. A copy of vn sat in moderate')
-o('* inversion, where its offset and that of the core pair moved the trip by 15 mV rms.')
+o('* MGN mirrors a long diode fed by four cascoded core units, so the pull-down is set in')
+o('* strong inversion, where the devices\' offsets move it least.')
 for i in range(4):
     o(mos('MGQ%d' % i, 'supply_ref_src%d' % i, 'vbp', 'vdd', 'vdd', 'p', 8, 1))
     o(mos('MGR%d' % i, 'supply_ref', 'vbpc', 'supply_ref_src%d' % i, 'vdd', 'p', 8, 0.5))

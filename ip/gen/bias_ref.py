@@ -10,6 +10,11 @@ def stack(o, prefix, top, gate, node, count, length):
         lower = 'vss' if i == count - 1 else '%s%d' % (node, i + 1)
         o(mos('%s%d' % (prefix, i), upper, gate, lower, 'vss', 'n', 0.42, length))
 
+def cascoded_copies(o, source, cascode, drain, node, count):
+    for i in range(count):
+        o(mos('%s%d' % (source, i), '%s%d' % (node, i), 'vbp', 'vdd', 'vdd', 'p', 8, 1))
+        o(mos('%s%d' % (cascode, i), drain, 'vbpc', '%s%d' % (node, i), 'vdd', 'p', 8, 0.5))
+
 L = []
 o = L.append
 o('* bias_ref: cascoded beta-multiplier reference with start-up, cascode biases and ready')
@@ -51,9 +56,7 @@ for i in range(3):
     o(mos('MBN%d' % i, 'vbpc', 'vn', 'vss', 'vss', 'n', 2, 1))
 o('')
 o('* vncas bias, 3 units into a long diode')
-for i in range(3):
-    o(mos('MQP%d' % i, 'vncas_src%d' % i, 'vbp', 'vdd', 'vdd', 'p', 8, 1))
-    o(mos('MQC%d' % i, 'vncas', 'vbpc', 'vncas_src%d' % i, 'vdd', 'p', 8, 0.5))
+cascoded_copies(o, 'MQP', 'MQC', 'vncas', 'vncas_src', 3)
 o(mos('MQN', 'vncas', 'vncas', 'vss', 'vss', 'n', 0.5, 4))
 o('')
 o('* start-up')
@@ -70,9 +73,7 @@ o('* reference good')
 o('* A cascoded 3/14 copy against a vdd-gated stack trips near 40 % of the design')
 o('* current, and the stack holds ref_ok low at low supply. The gate cap on ref_ok')
 o('* delays its rise past the start-up kick.')
-for i in range(3):
-    o(mos('MRP%d' % i, 'ref_src%d' % i, 'vbp', 'vdd', 'vdd', 'p', 8, 1))
-    o(mos('MRC%d' % i, 'ref_ok', 'vbpc', 'ref_src%d' % i, 'vdd', 'p', 8, 0.5))
+cascoded_copies(o, 'MRP', 'MRC', 'ref_ok', 'ref_src', 3)
 stack(o, 'MRS', 'ref_ok', 'vdd', 'ref_stack', 12, 8)
 o(mos('MRK', 'vss', 'ref_ok', 'vss', 'vss', 'n', 10, 10))
 o('')
@@ -85,9 +86,7 @@ for i in range(6):
 o(mos('MGP', 'supply_ok', 'vss', 'supply_src', 'vdd', 'p', 2.8, 10.4))
 o('* MGN mirrors a long diode fed by four cascoded core units, so the pull-down is set in')
 o('* strong inversion, where the devices\' offsets move it least.')
-for i in range(4):
-    o(mos('MGQ%d' % i, 'supply_ref_src%d' % i, 'vbp', 'vdd', 'vdd', 'p', 8, 1))
-    o(mos('MGR%d' % i, 'supply_ref', 'vbpc', 'supply_ref_src%d' % i, 'vdd', 'p', 8, 0.5))
+cascoded_copies(o, 'MGQ', 'MGR', 'supply_ref', 'supply_ref_src', 4)
 o(mos('MGD', 'supply_ref', 'supply_ref', 'vss', 'vss', 'n', 2, 8))
 o(mos('MGN', 'supply_ok', 'supply_ref', 'vss', 'vss', 'n', 1, 8))
 stack(o, 'MGS', 'supply_ok', 'supply_ok_n', 'supply_stack', 8, 8)

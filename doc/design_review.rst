@@ -173,6 +173,12 @@ run and say whether they come from schematics or from the extracted trim_dac and
        tests/faults/code_lines_crossed.patch (code bits 4 and 5 crossed at the top level)
        fails model_iip3 at ss_cold with 1.63 dB. At tt and ff_hot the needed code does not
        reach the crossed bits, so it is not seen there.
+   * - R-7
+     - On a supply held at 1.62 V, ready stayed low in 2 of 60 samples (ss and tt, -40 C,
+       low passives).
+     - blocks calibration
+     - MGN mirrors a strong-inversion diode, and MGP is wider.
+     - The ready_hold rows in signoff/niktailcal_ready.toml.
 
 Crossings
 ---------
@@ -540,8 +546,8 @@ records how D-5, E-2 and F-2 were closed and where E-1, F-1 and F-4 stand.
      - The dip bench's case E, a dip to 0.80 V with load held high and code_in 4 LSB above the
        searched code. CI run of commit cfaef80: at every corner
        the stored code came back with done high and no search, 0.009 to 0.129 us after vdd
-       was back at 1.62 V. At tt a pass followed, because ready fell once more after the dip
-       (listed as ready_glitch_after_deep_dip).
+       was back at 1.62 V. At tt a pass followed, because ready fell once more after the dip,
+       until the supply-good mend of R-7 removed that second fall.
 
 Mended comparator and replica switch
 ------------------------------------

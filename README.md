@@ -67,47 +67,48 @@ The replica is one long strip because its 76 resistor units sit in two rows, one
 
 ## Results
 
-The figures below come from the clean-clone run of .ci/run (`make test`) on commit f5e83bc, whose table `signoff run` writes to build/signoff/niktailcal/spec/table.md. trim_dac and replica are simulated from their extracted netlists (capacitance only) in every bench that holds them, while bias_ref, dist_mirror, strongarm and the kit's standard cells stay schematic with estimated wire loads. signoff's table reads "met on the schematic" for every analog row, because every bench also holds cells that are simulated from their schematics. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and the mismatch runs use fixed seeds at tt.
+The figures below come from the clean-clone run of .ci/run (`make test`) on commit c726a6e, whose table `signoff run` writes to build/signoff/niktailcal/spec/table.md. trim_dac and replica are simulated from their extracted netlists (capacitance only) in every bench that holds them, while bias_ref, dist_mirror, strongarm and the kit's standard cells stay schematic with estimated wire loads. signoff's table reads "met on the schematic" for every analog row, because every bench also holds cells that are simulated from their schematics. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and the mismatch runs use fixed seeds at tt.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Lane IIP3 after calibration, tt | at least +1 dBm | +2.14 dBm | tt | met, extracted core |
-| Lane IIP3 after calibration, every corner | at least +1 dBm | +1.95 dBm | ff_hot | met, extracted core |
-| Lane IIP3 after calibration, 10 mismatch samples | at least +1 dBm | +1.89 dBm | tt sample 4 | met, extracted core |
-| IIP3 spread over corners and mismatch | at most 2.0 dB | 0.26 dB | tt sample 4 to tt sample 3 | met, extracted core |
+| Lane IIP3 after calibration, every corner | at least +1 dBm | +1.93 dBm | ff_hot | met, extracted core |
+| Lane IIP3 after calibration, 10 mismatch samples | at least +1 dBm | +1.92 dBm | tt sample 3 | met, extracted core |
+| IIP3 spread over corners and mismatch | at most 2.0 dB | 0.27 dB | tt sample 3 to tt sample 2 | met, extracted core |
 | Lane IIP3 with the tt code held, no calibration | (reported) | -0.52 to +5.82 dBm | ss_cold to ff_hot | stretch, missed at ss_cold |
 | Calibration time after vdd reaches 1.62 V, 1 us ramp | at most 5 us | 4.24 us | tt | met, extracted core |
 | Calibration time, 100 us ramp (project row) | at most 5 us | 0 us | tt | met, extracted core |
-| Supply current less the delivered outputs, replica tail off | at most 300 uA | 89.4 uA | tt | met, extracted core |
-| Worst output from the mean of four, 30 mismatch samples, at the searched code | at most 3% | 1.77% | tt sample 21 | met, extracted core |
+| Supply current less the delivered outputs, replica tail off | at most 300 uA | 91.2 uA | tt | met, extracted core |
+| Worst output from the mean of four, 30 mismatch samples, at the searched code | at most 3% | 1.44% | tt sample 25 | met, extracted core |
 | Output change from 1.62 to 1.98 V, code frozen | at most 4% | 0.10% | ss_cold, -40 C | met, extracted core |
-| Reference start-up after 1.62 V, 1 us and 100 us ramps | at most 5 us | 0.26 us | tt, 1 us | met, extracted trim_dac |
-| Model lane IIP3 against the transistors | at most 0.5 dB | 0.024 dB | ff_hot | met, model against extracted core |
+| Reference start-up after 1.62 V, 1 us and 100 us ramps | at most 5 us | 0.27 us | tt, 1 us | met, extracted trim_dac |
+| Model lane IIP3 against the transistors | at most 0.5 dB | 0.012 dB | ff_hot | met, model against extracted core |
 | Search logic, self-checking bench | 0 failures | 0 | | met, RTL |
 | Search logic, reset test in Icarus | 0 unknown outputs | 0 | | met, RTL |
 | Search logic through the sky130_fd_sc_hd flow | 0 violations | 0 | | met, routed |
 | Worst setup slack, slow and fast, 5% derate | at least 0 ns | 4.748 ns | | met, routed |
 | Worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.211 ns | | met, routed |
-| Cascode margins at the crossings that the corners reach (three project rows) | at least 50 mV | 111 mV | ff_hot at -40 C | met, extracted core |
-| Lane IIP3 after a background pass, code held at 27 C (project rows) | at least +1 dBm | +1.93 dBm | ff_hot; +1.93 dBm over 10 samples | met, extracted core |
-| Held code after the pass against a fresh power-up (project rows) | at most 0.5 LSB | 0.5 LSB | sample 1 and others; 0 at every corner | met, extracted core |
+| Cascode margins at the crossings that the corners reach (three project rows) | at least 50 mV | 112 mV | ff_hot at -40 C | met, extracted core |
+| Lane IIP3 after a background pass, code held at 27 C (project rows) | at least +1 dBm | +1.93 dBm | ff_hot; +1.95 dBm over 10 samples | met, extracted core |
+| Held code after the pass against a fresh power-up (project rows) | at most 0.5 LSB | 0.5 LSB | samples 3 and 8; 0 at every corner | met, extracted core |
 | talarm to the end of the pass (project rows) | at most 50 us | 18.4 us | ss_cold | met, extracted core |
 | Largest lane current step during a pass (project rows) | at most 5% | 3.84% | ff_hot | met, extracted core |
-| Lane current peak while the replica tail turns on or off, recal (project rows) | at most 0.2% | 0.109% | ff_hot; 0.114% over 10 samples | met, extracted core |
-| Largest lane excursion beyond the settled levels at a pass step (project rows) | at most 0.5% | 7.79% | ss_cold; 3.95% over 10 samples | missed, listed |
+| Lane current peak while the replica tail turns on or off, recal (project rows) | at most 0.2% | 0.109% | ff_hot; 0.113% over 10 samples | met, extracted core |
+| Largest lane excursion beyond the settled levels at a pass step (project rows) | at most 0.5% | 7.79% | ss_cold; 3.33% over 10 samples | missed, listed |
 | Same as the recal peak, core at the searched code (replica_switch, on and off) | at most 0.2% | 0.093% (on), 0.109% (off) | ff_hot | met, extracted core |
 | Same, codes 6.5 and 51.5 held (project rows) | at most 0.2% | 0.082% (on), 0.101% (off) | ff_hot, code 6.5 | met, extracted core |
 | Comparator pair drains above vdd, comparator bench (project row) | at most 0.3 V | 0.143 V | ff_hot | met, schematic strongarm |
 | Comparator resolve time at 0.5 mV, and wrong decisions (project rows) | at most 10 ns, 0 | 4.26 ns, 0 | ss_cold | met, schematic strongarm |
 | Code change after a dip to 1.30 V, clock running and stopped (project rows) | 0 | 0 | every corner | met, extracted core |
-| Lane error 1 us after vdd is back above 1.62 V (project rows) | at most 10% | 0.027% | ff_hot, clock running | met, extracted core |
-| Fresh search after a dip below the power-on trip (project rows) | within 5 us, same code | 4.46 us, code unchanged | tt | met, extracted core |
+| Lane error 1 us after vdd is back above 1.62 V (project rows) | at most 10% | 0.0096% | tt, clock running | met, extracted core |
+| Fresh search after a dip below the power-on trip (project rows) | within 5 us, same code | 4.03 us, code unchanged | ss_cold | met, extracted core |
 | Dip ending at the trip, another code held with done high (project row) | 0 | 0 | every corner | met, extracted core |
-| Power-on reset trip, rising and falling, corners and 30 samples (project rows) | 0.9 to 1.2 V | 0.923 to 1.125 V; samples 0.969 to 1.076 V | ff_hot falling to ss_cold rising | met, schematic bias_ref |
+| Power-on reset trip, rising and falling, corners and 30 samples (project rows) | 0.9 to 1.2 V | 0.923 to 1.125 V; samples 0.971 to 1.073 V | ff_hot falling to ss_cold rising | met, schematic bias_ref |
+| ready on a supply held at 1.62 V after a 100 us ramp, ss, tt and ff at -40 C with low passives (signoff/niktailcal_ready.toml) | 0 samples low | 0 of 60 samples; ready rises at 1.549 V at most | tt sample 27 | met, schematic bias_ref |
 | Overdrive drift from 27 to 85 C, code frozen | at most 25% (stretch) | 19.4% | tt | met, extracted core |
-| Output current noise at the searched code, 10 kHz to 100 MHz, estimate from .noise | at most 0.1% (stretch) | 0.198% | ff_hot | missed, extracted core |
+| Output current noise at the searched code, 10 kHz to 100 MHz, estimate from .noise | at most 0.1% (stretch) | 0.197% | ff_hot | missed, extracted core |
 
-The held codes are 23.5 at tt, 46.5 at ss_cold and 8.5 at ff_hot, and the error model predicts the same three. With the code frozen from a power-up at 27 C, the lanes read +2.13 dBm at tt, -0.32 dBm at ss_cold (-40 C) and +5.30 dBm at ff_hot (125 C) at the corners' temperatures (recal bench, printed only), and the background pass brings them back to +1.93 to +2.13 dBm. The supply current at tt is 89.4 uA once the code is held, because the replica tail and the comparator are then off; the search logic's own power, which the Verilated logic does not draw in the analog benches, is 79.3 uW held (clock running) and 98.6 uW searching at 20 MHz (flow bench, routed, tt Liberty), about 44 and 55 uA at 1.8 V, and nothing with the clock stopped. The drawn cells pass DRC and LVS in signoff/niktailcal_drawn.toml (SIGNOFF PASS in the same run), with their block rows at every corner: the DAC's ratio of the currents at codes 46 and 17.5 lies within 0.21% of the device-count ratio (limit 1%), and the replica trips within 0.02% of the 23:8 branch ratio (limit 1%). signoff/niktailcal.toml ended SIGNOFF OPEN in the same run: every row that missed stands in signoff/pending (the glitch rows and the stretch rows), and everything else passed. All five planted faults are caught: a lane of dist_mirror with one unit missing fails iip3 (+0.94 dBm at ss_cold; +1.05 dBm at ff_hot, where the held code moved to 8.5), code bits 4 and 5 crossed at the top level fail model_iip3 at ss_cold (1.63 dB), the held mean without its rounding term and a pass that steps a whole LSB fail logic_bench (1810 and 1684 failures), and a replica tap wired one unit off fails LVS. 
+The held codes are 23.5 at tt, 46.5 at ss_cold and 8.5 at ff_hot, and the error model predicts the same three. With the code frozen from a power-up at 27 C, the lanes read +2.13 dBm at tt, -0.32 dBm at ss_cold (-40 C) and +5.30 dBm at ff_hot (125 C) at the corners' temperatures (recal bench, printed only), and the background pass brings them back to +1.93 to +2.13 dBm. The supply current at tt is 91.2 uA once the code is held, because the replica tail and the comparator are then off; the search logic's own power, which the Verilated logic does not draw in the analog benches, is 79.3 uW held (clock running) and 98.6 uW searching at 20 MHz (flow bench, routed, tt Liberty), about 44 and 55 uA at 1.8 V, and nothing with the clock stopped. The drawn cells pass DRC and LVS in signoff/niktailcal_drawn.toml (SIGNOFF PASS in the same run), with their block rows at every corner: the DAC's ratio of the currents at codes 46 and 17.5 lies within 0.21% of the device-count ratio (limit 1%), and the replica trips within 0.02% of the 23:8 branch ratio (limit 1%). signoff/niktailcal_ready.toml holds bias_ref alone on a supply that ramps over 100 us to 1.62 V and stays there for 300 us, at -40 C with low passives, where the supply-good level is highest: the nominal die raises ready at 1.532 V (ss), 1.537 V (tt) and 1.539 V (ff), and 30 mismatch samples at each of ss and tt raise it at 1.523 to 1.549 V, none staying low (SIGNOFF PASS in the same run). signoff/niktailcal.toml ended SIGNOFF OPEN in the same run: every row that missed stands in signoff/pending (the glitch rows and the stretch rows), and everything else passed. All five planted faults are caught: a lane of dist_mirror with one unit missing fails iip3 (+0.94 dBm at ss_cold; +1.04 dBm at ff_hot), code bits 4 and 5 crossed at the top level fail model_iip3 at ss_cold (1.63 dB), the held mean without its rounding term and a pass that steps a whole LSB fail logic_bench (1810 and 1684 failures), and a replica tap wired one unit off fails LVS. 
 
 The datasheet, doc/datasheet.md, gives the electrical characteristics over the corners, the calibration sequence and the yield. `make yield` runs the error model over 10,000 mismatch samples and writes doc/yield.md.
 
@@ -136,7 +137,7 @@ Besides signoff, the checks use ngspice, Verilator, Icarus Verilog, Magic, Netge
 | `make talarm` | frozen-code lane IIP3 after the die cools, codes held from 27 C and 125 C, tt, ss and ff at 1.62 V, 27 runs; writes doc/talarm.md |
 | `make cost` | CPU time of the last `signoff run`, bench by bench, from its run folders; writes doc/ci_cost.md |
 
-`make test` is what CI runs (.ci/run installs what it needs first, and prints the cost record at the end). In the clean-clone CI run of commit 3c2c229 on this machine (8 cores) `make test` took 35.0 minutes, and its simulations cost 234.8 CPU-minutes with the longest run at 9.47 minutes (doc/ci_cost.md, from `make cost` on that run's folders), over the budget of 120 CPU-minutes and 4 minutes a run. The same decks cost 199.1 CPU-minutes with the longest run at 7.71 minutes in the run of cfaef80, because a run's wall time moves with the load on the machine. A clean-clone run of commit 817077b took 44.4 minutes and 280 CPU-minutes. Almost every whole-circuit run searches at power-up, for 40 to 60 s of CPU, and those searches are left as they were, so signoff/pending still lists the budget (ci_time). The longest runs are the powerup bench's 100 us ramp and the recal runs at ss_cold and ff_hot.
+`make test` is what CI runs (.ci/run installs what it needs first, and prints the cost record at the end). In the clean-clone CI run of commit c726a6e on this machine (8 cores) `make test` took 65.8 minutes, and its simulations cost 433.4 CPU-minutes with the longest run at 18.98 minutes (doc/ci_cost.md, from `make cost` on that run's folders), over the budget of 120 CPU-minutes and 4 minutes a run. The run of f5e83bc took 37.5 minutes and 253.2 CPU-minutes, and that of 3c2c229 35.0 minutes and 234.8 CPU-minutes. Most of the difference is the machine, whose speed changes from one session to the next: the iip3 bench at tt on the circuit of commit b53f7de took 229 s of CPU on the machine of the c726a6e run, against a mean of 156 s for an iip3 run in the run of f5e83bc. The supply-good branch that c726a6e's parent added to bias_ref costs about 5% of a whole-circuit run: the same bench took 242 s on the new circuit, and the iip3_uncal deck at tt takes the same time points and iterations on both circuits with 5% more analysis time. Almost every whole-circuit run searches at power-up, for 40 to 60 s of CPU, and those searches are left as they were, so signoff/pending still lists the budget (ci_time). The longest runs are the powerup bench's 100 us ramp and the recal runs at ss_cold and ff_hot.
 
 The IIP3 measurement (niktailcal/iip3.py) is product code: it reads the bench's two-tone record, takes a coherent single-bin DFT at the tones and the IM3 sidebands, and returns P_IIP3 = P_s + (P_out - P_IM,out) / 2 for the worse sideband, with P_s the power of one tone in the 100 ohm differential shunt. It fails when a tone arrives more than 0.5 dB from the level that the bench states (-10 dBm).
 

@@ -60,8 +60,8 @@ The lanes' tail nodes must stay at or above the mirror's compliance (0.30 V at s
 
 ## Calibration sequence
 
-1. The supply ramps up. The power-on reset in bias_ref holds the logic cleared until vdd passes its trip (0.92 to 1.13 V over the corners, rising above falling by about 60 mV) and for a stretch of 0.26 to 0.44 us after that (por bench, CI run of commit fbccd48). The replica tail is enabled from the end of the reset, so its switch ramps while the reference starts.
-2. bias_ref starts, and ready rises once the reference is good and the supply is above the supply-good level (1.586 V at its lowest, ss at -40 C with low resistors, from the schematic runs that sized bias_ref, which are in the design notes).
+1. The supply ramps up. The power-on reset in bias_ref holds the logic cleared until vdd passes its trip (0.92 to 1.13 V over the corners, rising above falling by about 60 mV) and for a stretch of 0.26 to 0.44 us after that (por bench, CI run of commit c726a6e). The replica tail is enabled from the end of the reset, so its switch ramps while the reference starts.
+2. bias_ref starts, and ready rises once the reference is good and the supply is above the supply-good level. That level is highest at -40 C with low passives, where the nominal die raises ready at 1.539 V on a 100 us ramp (ff, and 1.537 V at tt and 1.532 V at ss), and 30 mismatch samples at each of ss and tt raise it at 1.549 V at most (ready_hold bench, schematic bias_ref, CI run of commit c726a6e).
 3. sar_ctrl passes ready through two flops and waits 16 cycles (0.8 us) for the reference, DAC and mirror to settle. The DAC sits at code 32 meanwhile. If load is high at this point, the code takes code_in and half_in instead, done rises and no search runs (restore).
 4. The first search runs from the MSB, five cycles a bit. A trial code is applied on a rising edge and stands for 125 ns, the comparator fires in the low half of the third cycle, and its answer passes two flops before the next trial code is applied.
 5. swap rises, the logic waits 4 cycles, and the second search runs with the comparator's answer inverted.
@@ -89,9 +89,9 @@ A talarm rising edge sets a pending flag asynchronously, and busy rises at once,
 
 The first decision of a pass comes in the cycle that starts at the 125th rising edge of clk after the talarm edge, and each half-LSB step takes 5 cycles (250 ns). A pass that would step past code 0 or 63.5, or that reaches 128 steps, ends at once with range_err high and holds the code it has. range_err clears at the next search or pass that ends normally.
 
-A pass at ss_cold after a code held from 27 C is shown below (recal bench, CI run of commit f5e83bc, extracted trim_dac and replica). The code walks up one half-LSB a step from 24.5 to the flips near 46.5 (46 steps in all) and holds 46.5, the code of a fresh power-up at -40 C. The short dip of the lane current near 16.4 us is the 31.5 to 32 step, where every code line switches and the skew between their buffers shows for about 10 ns. That excursion beyond the settled levels on either side of a step is the glitch figure, which the project holds to 0.5%. It reads 7.79% at ss_cold, 6.89% at ff_hot and up to 3.95% over the ten mismatch samples, against 0.27% at tt, where the pass crosses no carry (recal bench, CI run of commit f5e83bc), so the lanes do feel the carry steps of a pass today (listed in signoff/pending).
+A pass at ss_cold after a code held from 27 C is shown below (recal bench, CI run of commit c726a6e, extracted trim_dac and replica). The code walks up one half-LSB a step from 24.5 to the flips near 46.5 (46 steps in all) and holds 46.5, the code of a fresh power-up at -40 C. The short dip of the lane current near 16.4 us is the 31.5 to 32 step, where every code line switches and the skew between their buffers shows for about 10 ns. That excursion beyond the settled levels on either side of a step is the glitch figure, which the project holds to 0.5%. It reads 7.79% at ss_cold, 6.89% at ff_hot and up to 3.33% over the ten mismatch samples, against 0.27% at tt, where the pass crosses no carry (recal bench, CI run of commit c726a6e), so the lanes do feel the carry steps of a pass today (listed in signoff/pending).
 
-The replica's turn-on is the same at every code. Its gate reaches 90% of the supply 3.16 to 3.73 us after rep_en rises at tt, ss_cold and ff_hot, at the searched code and with codes 6.5 and 51.5 held, well inside the 6 us that the pass waits, and the lanes move by at most 0.109% as it turns on or off (replica_switch bench with done high, extracted trim_dac and replica, CI run of commit f5e83bc).
+The replica's turn-on is the same at every code. Its gate reaches 90% of the supply 3.16 to 3.73 us after rep_en rises at tt, ss_cold and ff_hot, at the searched code and with codes 6.5 and 51.5 held, well inside the 6 us that the pass waits, and the lanes move by at most 0.109% as it turns on or off (replica_switch bench with done high, extracted trim_dac and replica, CI run of commit c726a6e).
 
 ![background pass](recal_pass.png)
 
@@ -108,25 +108,25 @@ A dip that stays above the power-on reset's trip keeps the code. ready falls onc
 
 ## Electrical characteristics
 
-Every figure comes from the CI run of commit f5e83bc (`.ci/run` on a clean clone, which runs `make test`), read from its signoff report, spec/values.csv and run logs, unless the row names another run. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low). The mismatch runs use fixed seeds at tt. "Extracted" means that trim_dac and replica were simulated from their extracted layouts (capacitance only) while bias_ref, dist_mirror, strongarm and the kit's standard cells stayed schematic with estimated wire loads. "Model" figures come from niktailcal/model.py.
+Every figure comes from the CI run of commit c726a6e (`.ci/run` on a clean clone, which runs `make test`), read from its signoff report, spec/values.csv and run logs, unless the row names another run. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low). The mismatch runs use fixed seeds at tt. "Extracted" means that trim_dac and replica were simulated from their extracted layouts (capacitance only) while bias_ref, dist_mirror, strongarm and the kit's standard cells stayed schematic with estimated wire loads. "Model" figures come from niktailcal/model.py.
 
 | Parameter | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|
 | Lane tail current, each lane, after calibration | 60.0 (ff_hot) | 86.3 | 115.4 (ss_cold) | uA | model bench, from the block runs at the held code |
 | Held code | 8.5 (ff_hot) | 23.5 | 46.5 (ss_cold) | LSB | iip3, extracted |
-| Lane IIP3 after calibration, corners | +1.95 (ff_hot) | +2.14 | +2.09 (ss_cold) | dBm | iip3, extracted |
-| Lane IIP3 after calibration, 10 mismatch samples, 4 lanes | +1.89 | | +2.15 | dBm | iip3, extracted |
-| Lane IIP3 spread, corners and mismatch samples | | | 0.26 | dB | iip3, extracted |
+| Lane IIP3 after calibration, corners | +1.93 (ff_hot) | +2.14 | +2.09 (ss_cold) | dBm | iip3, extracted |
+| Lane IIP3 after calibration, 10 mismatch samples, 4 lanes | +1.92 | | +2.19 | dBm | iip3, extracted |
+| Lane IIP3 spread, corners and mismatch samples | | | 0.27 | dB | iip3, extracted |
 | Lane IIP3 with the tt code held, corners | -0.52 (ss_cold) | +1.97 | +5.82 (ff_hot) | dBm | iip3_uncal, extracted |
 | Calibration time after vdd reaches 1.62 V, 1 us ramp | 4.21 (ff_hot) | 4.24 | 4.23 (ss_cold) | us | powerup, extracted |
 | Calibration time after vdd reaches 1.62 V, 100 us ramp | | 0 | | us | powerup at tt, extracted |
-| Reference start-up after vdd reaches 1.62 V, 1 us ramp | 0.13 (ff_hot) | 0.26 | 0.26 (tt) | us | startup, extracted trim_dac |
-| Supply current less the delivered outputs, code held, replica off | 77.8 (ss_cold) | 89.4 | 112.6 (ff_hot) | uA | powerup, extracted |
+| Reference start-up after vdd reaches 1.62 V, 1 us ramp | 0.14 (ff_hot) | 0.27 | 0.27 (tt) | us | startup, extracted trim_dac |
+| Supply current less the delivered outputs, code held, replica off | 79.1 (ss_cold) | 91.2 | 115.2 (ff_hot) | uA | powerup, extracted |
 | Search logic power at 20 MHz, held (clock running) and searching | | 79.3 and 98.6 | | uW | flow bench, routed, tt Liberty |
-| Worst lane from the mean of four, 30 mismatch samples | | | 1.77 | % | match at the searched code, extracted |
-| Output change from 1.62 to 1.98 V, code frozen, -40 to 125 C | 0.02 | 0.07 | 0.10 (ss_cold, -40 C) | % | linereg, extracted |
-| Overdrive drift from 27 to 85 C, code frozen | 19.24 | 19.24 | 19.35 (ff_hot) | % | drift, extracted |
-| Output current noise at the searched code, 10 kHz to 100 MHz, rms over DC (estimate from .noise) | 0.169 (ss_cold) | 0.181 | 0.198 (ff_hot) | % | noise, extracted |
+| Worst lane from the mean of four, 30 mismatch samples | | | 1.44 | % | match at the searched code, extracted |
+| Output change from 1.62 to 1.98 V, code frozen, -40 to 125 C | 0.001 (tt, 125 C) | 0.03 | 0.10 (ss_cold, -40 C) | % | linereg, extracted |
+| Overdrive drift from 27 to 85 C, code frozen | 19.31 (ss_cold) | 19.43 | 19.43 (tt) | % | drift, extracted |
+| Output current noise at the searched code, 10 kHz to 100 MHz, rms over DC (estimate from .noise) | 0.168 (ss_cold) | 0.180 | 0.197 (ff_hot) | % | noise, extracted |
 | Residual overdrive at the held code | +0.32 (ss_cold) | +2.23 | +2.53 (ff_hot) | mV | model |
 
 The held code at ff_hot is 8.5 in both the iip3 and the powerup bench, with one decision 0.24 mV from the trip point (settle bench), so it can move by half an LSB with the netlist. The supply current at ss_cold and ff_hot comes from the powerup run logs, and the specification states it at tt only. Add the search logic's power to the supply current while its clock runs (about 44 uA at 1.8 V when held); with the clock stopped it draws only leakage.
@@ -140,7 +140,7 @@ Each corner's recal bench powers up at 27 C, restores that code at the corner's 
 | tt | 23.5 | +2.13 dBm | 23.5 | 23.5 | +2.13 dBm | 7.4 us | 1.90% | 0.089% |
 | ss_cold | 24.5 | -0.32 dBm | 46.5 | 46.5 | +2.07 dBm | 18.4 us | 1.77% | 0.076% |
 | ff_hot | 20.5 | +5.30 dBm | 8.5 | 8.5 | +1.93 dBm | 13.4 us | 3.84% | 0.109% |
-| tt, 10 mismatch samples | 21 to 24.5 | +1.88 to +2.12 dBm | | | +1.94 to +2.12 dBm | 7.9 to 12.6 us | 2.64% | 0.114% |
+| tt, 10 mismatch samples | 21 to 24.5 | +1.90 to +2.17 dBm | | | +1.95 to +2.17 dBm | 7.6 to 11.4 us | 2.79% | 0.113% |
 
 The after-pass code lies within half an LSB of the fresh power-up's in every run, and exactly on it at every corner and in eight of the ten samples. In two samples the pass holds half an LSB above the search, because the pass rounds the mean of two half-LSB flips where the search rounds two whole-LSB codes. The frozen-code figures show the failing direction: a code held from 27 C leaves -0.32 dBm at -40 C (ss), while heating to 125 C (ff) raises the IIP3. The switching peak is the largest lane current change from rep_en rising to the first step and from rep_en falling to the end of the record, and the step is the largest change of a lane's settled current from one step to the next. The largest step is a half-LSB at the lowest code. At ff_hot the walk goes down from 20.5 to 8.5, where a half-LSB is about 3.6% of the lane current.
 
@@ -163,10 +163,10 @@ The host must therefore raise talarm before the die has cooled by 25 C since the
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
 | Code change after a dip to 1.30 V, clock running | 0 | 0 | 0 | 0 |
-| Worst lane 1 us after vdd is back above 1.62 V, clock running | 0.006% | 0.080% | 0.003% | 10% |
+| Worst lane 1 us after vdd is back above 1.62 V, clock running | 0.010% | 0.007% | 0.005% | 10% |
 | Code change after a dip to 1.30 V, clock stopped | 0 | 0 | 0 | 0 |
-| Worst lane 1 us after vdd is back above 1.62 V, clock stopped | 0.001% | 0.0003% | 0.008% | 10% |
-| Dip to 0.80 V: calibration complete after vdd is back at 1.62 V | 4.46 us | 4.08 us | 4.03 us | 5 us |
+| Worst lane 1 us after vdd is back above 1.62 V, clock stopped | 0.0002% | 0.0003% | 0.0009% | 10% |
+| Dip to 0.80 V: calibration complete after vdd is back at 1.62 V | 3.96 us | 4.03 us | 3.98 us | 5 us |
 | Dip to 0.80 V: code against the first power-up's | 0 | 0 | 0 | 0.5 LSB |
 | Trip sampled on the 0.25 V/us fall of the deep dip | 0.941 V | 1.001 V | 0.886 V | |
 | Dip ending 20 mV above that trip: another code held with done high | 0 (reset and clean search) | 0 (reset and clean search) | 0 (reset and clean search) | 0 |
@@ -174,13 +174,13 @@ The host must therefore raise talarm before the die has cooled by 25 C since the
 | Power-on reset trip, falling (por bench) | 0.988 V | 1.055 V | 0.923 V | 0.9 to 1.2 V |
 | Power-on reset stretch after the rising trip | 0.34 us | 0.44 us | 0.26 us | |
 
-Every figure above comes from the dip and por benches in the CI run of commit fbccd48 (extracted trim_dac and replica, schematic bias_ref). Over 30 mismatch samples at tt the rising trip lies between 1.031 and 1.076 V and the falling one between 0.969 and 1.005 V, with 54 to 72 mV of hysteresis. The detector draws about 3 uA. The dip bench runs one transient at each corner: a power-up, a dip to 1.30 V with the clock running, the same with the clock stopped, a slow dip to 0.80 V, and a dip whose bottom lies 20 mV above the trip sampled in the slow dip. Every dip falls in 1 us, stays 1 us and rises in 1 us. The trip sampled on the slow dip's 0.25 V/us fall reads 37 to 54 mV below the static trip of the por bench, so the last dip reached the static trip at every corner and ended in a reset and a clean search, never in another code.
+Every figure above comes from the dip and por benches in the CI run of commit c726a6e (extracted trim_dac and replica, schematic bias_ref). Over 30 mismatch samples at tt the rising trip lies between 1.033 and 1.073 V and the falling one between 0.971 and 1.002 V, with 60 to 71 mV of hysteresis. The detector draws about 3 uA. The dip bench runs one transient at each corner: a power-up, a dip to 1.30 V with the clock running, the same with the clock stopped, a slow dip to 0.80 V, and a dip whose bottom lies 20 mV above the trip sampled in the slow dip. Every dip falls in 1 us, stays 1 us and rises in 1 us. The trip sampled on the slow dip's 0.25 V/us fall reads 37 to 54 mV below the static trip of the por bench, so the last dip reached the static trip at every corner and ended in a reset and a clean search, never in another code.
 
-A restore follows load's level, not its edge. The dip bench's last case holds load high through a slow dip to 0.80 V, with code_in 4 LSB above the corner's searched code (26.5, 50.5 and 12.5). At every corner the power-on reset clears the logic and the logic restores code_in again as soon as ready rises, with done high and no search: done rose 0.009 us (tt), 0.129 us (ss_cold) and 0.083 us (ff_hot) after vdd was back at 1.62 V (dip bench, CI run of commit cfaef80). A host that leaves load high through a deep dip therefore gets its stored code back whatever the die temperature is now, which is why load must be a pulse. At tt a background pass followed that restore, because ready fell once more for about 35 ns some 0.37 us after vdd returned, while the reference was still settling. The same second fall of ready restarts the wait after ready in the fresh search after a deep dip, which is why that search ends about 0.4 us later at tt than at ss_cold and ff_hot. It is listed in signoff/pending.
+A restore follows load's level, not its edge. The dip bench's last case holds load high through a slow dip to 0.80 V, with code_in 4 LSB above the corner's searched code (26.5, 50.5 and 12.5). At every corner the power-on reset clears the logic and the logic restores code_in again as soon as ready rises, with done high and no search: done rose 0.009 us (tt), 0.079 us (ss_cold) and 0.033 us (ff_hot) after vdd was back at 1.62 V, and no pass followed (dip bench, CI run of commit c726a6e). A host that leaves load high through a deep dip therefore gets its stored code back whatever the die temperature is now, which is why load must be a pulse.
 
 ## Calibrated against uncalibrated IIP3
 
-With the code held at its tt value (iip3_uncal bench), lane IIP3 runs from -0.52 dBm at ss_cold to +5.82 dBm at ff_hot, a spread of 6.34 dB. Calibration takes the spread over the corners and ten mismatch samples to 0.37 dB (CI run of commit fbccd48).
+With the code held at its tt value (iip3_uncal bench), lane IIP3 runs from -0.52 dBm at ss_cold to +5.82 dBm at ff_hot, a spread of 6.34 dB. Calibration takes the spread over the corners and ten mismatch samples to 0.27 dB (CI run of commit c726a6e).
 
 ![IIP3 per corner](iip3_corners.png)
 
@@ -194,11 +194,11 @@ niktailcal/model.py predicts the held code, the residual overdrive and the lane 
 
 | Corner | Code, model / circuit | IIP3, model / circuit | Error | Residual overdrive (model) | Closest decision (model) | Decision noise, estimate |
 |---|---|---|---|---|---|---|
-| tt | 23.5 / 23.5 | +2.139 / +2.139 dBm | 0.001 dB | +2.23 mV | 0.065 mV | 0.35 mV |
+| tt | 23.5 / 23.5 | +2.139 / +2.140 dBm | 0.001 dB | +2.23 mV | 0.065 mV | 0.35 mV |
 | ss_cold | 46.5 / 46.5 | +2.087 / +2.086 dBm | 0.001 dB | +0.32 mV | 1.13 mV | 0.37 mV |
-| ff_hot | 8.5 / 8.5 | +1.921 / +1.946 dBm | 0.024 dB | +2.53 mV | 0.79 mV | 0.37 mV |
+| ff_hot | 8.5 / 8.5 | +1.921 / +1.933 dBm | 0.012 dB | +2.53 mV | 0.79 mV | 0.37 mV |
 
-The table comes from the CI run of commit f5e83bc. The model's agreement limit is 0.5 dB at every corner. The decision noise column includes the StrongARM's own noise. The comparator's kick now moves the trip that it applies by +0.63% at tt and +1.41% at ff_hot in both swap states, which the model takes from its trip deck. At tt the search then holds 23.5, with +2.23 mV of residual overdrive where the old comparator left 22.5 and -0.81 mV. The decision noise is the root-sum-square of the noise at the comparator's input nodes and the StrongARM's own input-referred noise, both estimates from .noise, because ngspice's devices are silent in transient. The StrongARM's own part is its input pair's density read through the integration window that a transient of the comparator gives (B. Razavi, "The StrongARM Latch", IEEE Solid-State Circuits Magazine, 2015, the section on noise). At tt the closest decision lies within that noise.
+The table comes from the CI run of commit c726a6e. The model's agreement limit is 0.5 dB at every corner. The decision noise column includes the StrongARM's own noise. The comparator's kick now moves the trip that it applies by +0.63% at tt and +1.41% at ff_hot in both swap states, which the model takes from its trip deck. At tt the search then holds 23.5, with +2.23 mV of residual overdrive where the old comparator left 22.5 and -0.81 mV. The decision noise is the root-sum-square of the noise at the comparator's input nodes and the StrongARM's own input-referred noise, both estimates from .noise, because ngspice's devices are silent in transient. The StrongARM's own part is its input pair's density read through the integration window that a transient of the comparator gives (B. Razavi, "The StrongARM Latch", IEEE Solid-State Circuits Magazine, 2015, the section on noise). At tt the closest decision lies within that noise.
 
 `make yield` runs the model over 10,000 mismatch samples at tt (seed 1). The mismatch sizes come from 30-sample block runs, and doc/yield.md lists them with their commands.
 
@@ -246,14 +246,13 @@ vcalp and vcaln reach the p+ diffusions of the replica's PMOS swap switches, who
 
 - With the code frozen the overdrive rises with temperature, by about 19% from 27 to 85 C, so cooling after a search or a pass is the failing direction: a code held from 27 C leaves the lanes at -0.32 dBm at ss and -40 C (recal bench). The host must raise talarm before the die has cooled by 25 C (host duties).
 - The calibration differential must be applied on vcalp and vcaln, and the clock must run, whenever busy is high or done is low.
-- At ff_hot one decision lies about 0.24 mV from the trip point, inside the decision noise estimate, so the held code there can move by half an LSB with the bench and the netlist. It moved from 8 to 8.5 with the mended comparator, and the iip3 bench now measures +1.95 dBm there (+1.78 dBm at 8 before, extracted core).
+- At ff_hot one decision lies about 0.24 mV from the trip point, inside the decision noise estimate, so the held code there can move by half an LSB with the bench and the netlist. It moved from 8 to 8.5 with the mended comparator, and the iip3 bench now measures +1.93 dBm there (+1.78 dBm at 8 before, extracted core).
 - Output current noise is 0.17 to 0.20% rms of the DC current from 10 kHz to 100 MHz (estimate from .noise), above the specification's 0.1% stretch target. The mirror's devices give about half to two thirds of the noise power, mostly thermal channel noise, and bias_ref and trim_dac the rest.
 - Without calibration the lanes would reach only -0.52 dBm at ss_cold with the tt code, so the IP must not be used with a fixed code.
 - Only trim_dac and replica are drawn and extracted, and then for capacitance only. bias_ref, dist_mirror, strongarm and the kit's standard cells are simulated from their schematics with estimated wire loads, so the comparator's drain rise (at most 0.14 V above vdd, comparator bench) is a schematic figure.
 - The flow's Liberty files stop at 1.60 and 1.95 V and at -40 and 100 C, and both timing corners use the flow's nominal extraction.
 - ready is undefined below a supply of about 0.56 V, where no kit transistor conducts enough.
 - At the carry steps of a background pass (15.5 to 16, 23.5 to 24, 31.5 to 32) several code lines switch, and the skew between their kit buffers takes the lanes outside the band between their settled levels for about 10 ns, by up to 7.79% (ss_cold) against the 0.5% of the glitch rows, which are listed in signoff/pending. A code register with complement lines into a redrawn trim_dac brought it to about 2.7% but tripled the simulation time of the whole circuit, and it is not in this release (design notes, Carry glitch).
-- After a dip below the power-on trip, ready falls once more for about 35 ns at tt while the reference settles, which restarts the wait after ready and, after a restore with load still high, starts a pass (dip bench, listed in signoff/pending).
 - The search logic draws about 44 uA at 1.8 V while its clock runs (flow bench, tt Liberty), which the analog benches do not see because the logic runs in d_cosim. A host that stops clk while busy is low and done is high saves it.
 - The dip bench drives the logic's kit buffers from its bridge at the nominal supply, so the buffers' inputs sit above their own supply during a dip.
 - The comparator's kick into the replica's sense nodes shifts the trip by about +0.6% of the tail current in both swap states (trip deck at tt, schematic strongarm), so the swapped search does not cancel it. It moved the code held at tt from 22.5 to 23.5, which raised the lane IIP3 there.

@@ -28,7 +28,9 @@ Failures met while designing the blocks and the benches, each with its cause and
 
 **supply-good latched during start-up bursts.** At ss_hot_lowv, supply-good latched high at 0.88 V while reference-good sat at 0.35 V. reference-good now compares a stack with a 3-unit cascoded copy.
 
-**Trip above 1.62 V.** supply-good tripped at 1.629 V at ss_cold with low resistors. The pull-up and the copy were resized, and it trips at 1.586 V there, the least margin of all corners.
+**Trip above 1.62 V.** supply-good tripped at 1.629 V at ss_cold with low resistors. The pull-up and the copy were resized, which brought the nominal die there to 1.586 V. That was judged on the nominal die alone (next note).
+
+**ready held low on a supply at 1.62 V.** With the supply ramped over 100 us to 1.62 V and held there for 300 us, sample 25 at ss and at tt, -40 C, low passives never raised ready, so the part would never calibrate (ready_hold bench, signoff/niktailcal_ready.toml, 30 samples at each process, commit 647f1f5). The nominal dice rose at 1.589 and 1.590 V and the samples reached 1.627 V, with about 15 mV rms of spread. The spread came from MGN, then a 3.6/1 copy of vn. The core NMOS runs in moderate inversion, so a small offset of MGN, or of the core's MNA units, moved the pull-down by several percent, and MGP, at about 0.45 V of overdrive, turned that into trip. A 10 mV gate offset on each device in turn (exploration decks at ss, -40 C, low passives, not kept) moved the trip by 57 mV for MGN and 39 mV for one MNA unit, against 12 mV for MGP, or 10.0, 4.1 and 2.7 mV rms with the kit's mismatch. MGN now mirrors a long 2/8 diode fed by four cascoded core units, so the pull-down is set in strong inversion and the core pair drops out, and MGP went from 1.26/5.2 to 2.8/10.4, which lowers the trip by about 55 mV and with it the trip's share of any pull-down error. Two units into a 1/8 diode gave about 9.5 mV rms, and four units with MGP at 2.52/10.4 gave 1.556 V at ss and 7.0 mV rms over 100 samples (exploration decks). The chosen sizes give 1.532 V (ss), 1.537 V (tt) and 1.539 V (ff) on the nominal die and at most 1.549 V over the 60 samples, with none left low (ready_hold bench, `signoff run signoff/niktailcal_ready.toml` on commit fa4cbeb, schematic bias_ref). At sf, -40 C, low passives, a skewed corner outside the corner set, the nominal die trips at 1.594 V against 1.656 V before (exploration decks), so about one die in a thousand there, three sigma out, still needs more than 1.62 V. The search on a slow ramp now starts lower: on the 100 us ramp at ss_cold ready rises near 1.49 V and the search holds 46 where the 1 us ramp holds 46.5, and the lanes read +2.03 dBm at 46 against +2.08 dBm at 46.5 (the iip3_uncal deck with each code held, ss_cold), while the cold crossings with low passives hold the same code on both ramps and tt holds 22.5 on the 100 us ramp against 23.5 on the 1 us ramp, as it did before the change (powerup bench with `signoff sim` on the circuits of commits 647f1f5 and fa4cbeb, extracted trim_dac and replica). The pull-down branch adds about 2 uA at tt (90.5 against 88.8 uA on the 100 us ramp, powerup bench) and about 5% to the CPU time of a whole-circuit run, with the same time points and iterations (iip3_uncal at tt, 44.9 against 42.9 s of transient analysis).
 
 ## trim_dac
 
@@ -55,6 +57,8 @@ Failures met while designing the blocks and the benches, each with its cause and
 **Vectors after `linearize`.** `linearize` makes a new current plot, so the calibration flag measured on the transient was no longer found. The decks now test the flag first and linearize and write the record inside that branch.
 
 **Floating mirror outputs in the drift bench.** With only one lane fixture on the whole circuit, the three unloaded outputs left singular nodes and the first operating point failed. Every bench now loads all four lane outputs.
+
+**Carry glitch read as a switching peak.** In the clean-clone CI run of commit fa4cbeb, recal_switch_mismatch read 0.288% at tt sample 6, whose code held from 27 C is 24, so the pass's first step crosses the carry to 23.5. The code lines pass 31.5 for a fraction of a nanosecond on the way, and niktailcal/recal.py ended the turn-on window where the code settles, so the window took in the first point of that step's carry glitch. The window now ends 2 ns ahead of the first step, as the glitch windows begin. Sample 6 then reads 0.081% (its turn-off), and the glitch stays in glitch_pct (3.30%).
 
 ## replica and strongarm together
 
@@ -365,7 +369,7 @@ At 0.5 ns the sample-3 pass takes another route (14 steps in 10.38 us against 16
 
 **An altered source places no time point.** A PULSE or PWL source altered in a paused transient sets no breakpoint until another breakpoint is hit, so it cannot force a point at its new corner. The clock's own edges can, which is why the parked clock restarts on a period boundary.
 
-**ready falls again after a deep dip.** About 0.37 us after vdd is back above 1.62 V from 0.80 V, supply-good drops for about 35 ns at tt while reference-good is still rising, so ready falls once more (dip bench at tt, schematic bias_ref). It restarts the wait after ready, which is why the fresh search after that dip ends 4.46 us after vdd returns at tt against 4.03 to 4.08 us at ss_cold and ff_hot, and after a restore with load still high it starts a background pass. Qualifying supply-good with a settled reference-good in bias_ref would remove it. bias_ref is unchanged for now, and the case is listed in signoff/pending.
+**ready falls again after a deep dip.** About 0.37 us after vdd is back above 1.62 V from 0.80 V, supply-good drops for about 35 ns at tt while reference-good is still rising, so ready falls once more (dip bench at tt, schematic bias_ref). It restarts the wait after ready, which is why the fresh search after that dip ends 4.46 us after vdd returns at tt against 4.03 to 4.08 us at ss_cold and ff_hot, and after a restore with load still high it starts a background pass. Qualifying supply-good with a settled reference-good in bias_ref would remove it. The supply-good detector that keeps ready high at 1.62 V (bias_ref notes) no longer drops: after the same dip at tt ready rises once, the restore runs with no pass, and the fresh search ends 3.96 us after vdd returns (dip bench with `signoff sim`, circuit of commit fa4cbeb, schematic bias_ref).
 
 **The replica switch at low codes.** With code 6.5 held, the turn-on moves the lanes 0.236% at ss_cold against 0.2%, and the switch gate reaches 90% 6.6 us (tt) and 7.1 us (ff_hot) after rep_en, and 6.5 us at ff_hot's own searched code 8.5, beyond the pass's 6 us wait. The ramp currents follow iin, which is 0.44 of its tt value at code 6.5. The switch and the wait are sized in the next piece of work; the circuit is unchanged here and the row is listed in signoff/pending.
 

@@ -84,9 +84,10 @@ def analyse(time, record, period=50e-9, dwell=20e-9, guard=2e-9, settle=100e-9):
     record ends), so the replica is off by then. The switching peaks are measured from rep_en
     rising to guard ahead of the first step against the current before it, and from rep_en
     falling to the end against the last step's settled value. At a carry the code lines pass
-    other codes for about a nanosecond, so the first step's glitch starts before its code holds. The pass may move the code a cycle before
-    rep_en falls, so the off window starts settle after the last step. The switch's gate ramps
-    over about 1 us, and what it couples into the lanes lasts as long as the ramp.
+    other codes for a fraction of a nanosecond, so the first step's glitch starts before its
+    code holds. The pass may move the code a cycle before rep_en falls, so the off window starts
+    settle after the last step. The switch's gate ramps over about 1 us, and what it couples
+    into the lanes lasts as long as the ramp.
 
     The glitch of a step is how far the current leaves the band between the settled levels
     before and after it, from guard ahead of the code change until guard ahead of the next one.

@@ -179,6 +179,12 @@ run and say whether they come from schematics or from the extracted trim_dac and
      - blocks calibration
      - MGN mirrors a strong-inversion diode, and MGP is wider.
      - The ready_hold rows in signoff/niktailcal_ready.toml.
+   * - R-8
+     - The datasheet's restore item had talarm raised with load; that edge comes while the
+       power-on reset holds and is cleared, so no pass ran.
+     - leaves a stale code
+     - talarm raised once done rises.
+     - recal bench (alarm after done).
 
 Crossings
 ---------
@@ -541,7 +547,8 @@ records how D-5, E-2 and F-2 were closed and where E-1, F-1 and F-4 stand.
      - risks a stale code after a dip
      - The datasheet states the protocol: load is a pulse that the host drops once done
        rises, and a host that restores at another temperature than the stored code's raises
-       talarm with load. Every deck that restores drives load as a window closed before any
+       talarm once done has risen after the restore. A talarm edge while the power-on reset
+       holds is not kept. Every deck that restores drives load as a window closed before any
        dip.
      - The dip bench's case E, a dip to 0.80 V with load held high and code_in 4 LSB above the
        searched code. CI run of commit cfaef80: at every corner

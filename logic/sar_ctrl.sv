@@ -78,7 +78,7 @@ module sar_ctrl (
 
   // Alarm request. Each rising edge of talarm loads the inverse of the acknowledge, so an edge
   // while a request is pending changes nothing and an edge just after the acknowledge raises a
-  // new request. No edge is lost, and two edges never cancel.
+  // new request. No edge after the power-on reset is lost, and two edges never cancel.
   always_ff @(posedge talarm or negedge por_n) begin
     if (!por_n) alarm_set <= 1'b0;
     else alarm_set <= !alarm_ack;

@@ -57,7 +57,7 @@ The replica is one long strip because its 76 resistor units sit in two rows, one
 | vdd, vss | supply | 1.62 to 1.98 V |
 | clk | input | 20 MHz, needed while busy is high or done is low |
 | vcalp, vcaln | input | VCM + 50 mV and VCM - 50 mV, VCM = 1.30 V, needed while busy is high or done is low |
-| talarm | input | temperature alarm, a rising edge requests a background pass |
+| talarm | input | temperature alarm; a rising edge after the power-on reset requests a background pass (asynchronous) |
 | load, code_in0 to code_in5, half_in | input | restore a stored code when ready first rises, instead of a search |
 | itail0 to itail3 | output | lane tail currents, sunk from the lane pairs' common sources |
 | done | output | high once a valid code is held, and through a background pass |

@@ -35,7 +35,7 @@ The trim reads the pair's large-signal law. The replica's gates sit 100 mV apart
 | vdd, vss | supply | 1.62 to 1.98 V |
 | clk | input | 20 MHz calibration clock, needed while busy is high or done is low |
 | vcalp, vcaln | input | calibration differential, VCM + 50 mV and VCM - 50 mV, needed while busy is high or done is low |
-| talarm | input | temperature alarm; a rising edge requests a background pass (asynchronous) |
+| talarm | input | temperature alarm; a rising edge after the power-on reset requests a background pass (asynchronous) |
 | load | input | high when ready first rises: restore code_in and half_in instead of searching |
 | code_in0 to code_in5, half_in | input | the code to restore with load |
 | itail0 to itail3 | output | lane tail currents, sunk from the lane pairs' common sources |
@@ -103,7 +103,7 @@ A dip that stays above the power-on reset's trip keeps the code. ready falls onc
 
 - Run clk and apply the calibration differential on vcalp and vcaln whenever busy is high or done is low. clk may be stopped otherwise.
 - Raise talarm before the die has cooled by 25 C since the last search or pass. Cooling is the failing direction, and the figures are in the section on background recalibration below.
-- To restore a stored code at power-up, set code_in and half_in and drive load as a pulse: high from the start of the supply ramp, and low again once done has risen. If the stored code was held at another die temperature than the present one, raise talarm together with load. The logic restores the code first and then serves the alarm with a pass.
+- To restore a stored code at power-up, set code_in and half_in and drive load as a pulse: high from the start of the supply ramp, and low again once done has risen. If the stored code was held at another die temperature than the present one, raise talarm once done has risen after the restore, and the logic then serves it with a pass. A talarm edge while the power-on reset holds is not kept.
 - Apply vcalp and vcaln only while vdd is up (power sequence, below).
 
 ## Electrical characteristics

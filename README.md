@@ -137,7 +137,7 @@ Besides signoff, the checks use ngspice, Verilator, Icarus Verilog, Magic, Netge
 | `make talarm` | frozen-code lane IIP3 after the die cools, codes held from 27 C and 125 C, tt, ss and ff at 1.62 V, 27 runs; writes doc/talarm.md |
 | `make cost` | CPU time of the last `signoff run`, bench by bench, from its run folders; writes doc/ci_cost.md |
 
-`make test` is what CI runs (.ci/run installs what it needs first, and prints the cost record at the end). In the clean-clone CI run of commit f417e28 on this machine (8 cores) `make test` took 63.2 minutes, and its simulations cost 423.0 CPU-minutes with the longest run at 15.49 minutes (doc/ci_cost.md, from `make cost` on that run's folders), over the budget of 120 CPU-minutes and 4 minutes a run. The run of c726a6e, with the same circuit and decks, took 65.8 minutes and 433.4 CPU-minutes, the run of f5e83bc took 37.5 minutes and 253.2 CPU-minutes, and that of 3c2c229 35.0 minutes and 234.8 CPU-minutes. Most of the difference is the machine, whose speed changes from one session to the next: the iip3 bench at tt on the circuit of commit b53f7de took 229 s of CPU on the machine of the c726a6e run, against a mean of 156 s for an iip3 run in the run of f5e83bc. The supply-good branch that c726a6e's parent added to bias_ref costs about 5% of a whole-circuit run: the same bench took 242 s on the new circuit, and the iip3_uncal deck at tt takes the same time points and iterations on both circuits with 5% more analysis time. Almost every whole-circuit run searches at power-up, for 40 to 60 s of CPU, and those searches are left as they were, so signoff/pending still lists the budget (ci_time). The longest runs are the powerup bench's 100 us ramp and the recal runs at ss_cold and ff_hot.
+`make test` is what CI runs (.ci/run installs what it needs first, and prints the cost record at the end). In the clean-clone CI run of commit 5af37f1 on this machine (8 cores) `make test` took 70.1 minutes, and its simulations cost 476.2 CPU-minutes with the longest run at 17.58 minutes (doc/ci_cost.md, from `make cost` on that run's folders), over the budget of 120 CPU-minutes and 4 minutes a run. The run of f417e28, with the same circuit and decks, took 63.2 minutes and 423.0 CPU-minutes; most benches took longer in the later run (the recal and match mismatch runs 17% and 19%), a few as long or less (the planted-fault runs), and the spread was not looked into further. The run of c726a6e, with the same circuit and decks, took 65.8 minutes and 433.4 CPU-minutes, the run of f5e83bc took 37.5 minutes and 253.2 CPU-minutes, and that of 3c2c229 35.0 minutes and 234.8 CPU-minutes. Most of the difference is the machine, whose speed changes from one session to the next: the iip3 bench at tt on the circuit of commit b53f7de took 229 s of CPU on the machine of the c726a6e run, against a mean of 156 s for an iip3 run in the run of f5e83bc. The supply-good branch that c726a6e's parent added to bias_ref costs about 5% of a whole-circuit run: the same bench took 242 s on the new circuit, and the iip3_uncal deck at tt takes the same time points and iterations on both circuits with 5% more analysis time. Almost every whole-circuit run searches at power-up, for 40 to 60 s of CPU, and those searches are left as they were, so signoff/pending still lists the budget (ci_time). The longest runs are the powerup bench's 100 us ramp and the recal runs at ss_cold and ff_hot.
 
 The IIP3 measurement (niktailcal/iip3.py) is product code: it reads the bench's two-tone record, takes a coherent single-bin DFT at the tones and the IM3 sidebands, and returns P_IIP3 = P_s + (P_out - P_IM,out) / 2 for the worse sideband, with P_s the power of one tone in the 100 ohm differential shunt. It fails when a tone arrives more than 0.5 dB from the level that the bench states (-10 dBm).
 

@@ -551,10 +551,10 @@ records how D-5, E-2 and F-2 were closed and where E-1, F-1 and F-4 stand.
        holds is not kept. Every deck that restores drives load as a window closed before any
        dip.
      - The dip bench's case E, a dip to 0.80 V with load held high and code_in 4 LSB above the
-       searched code. CI run of commit cfaef80: at every corner
-       the stored code came back with done high and no search, 0.009 to 0.129 us after vdd
-       was back at 1.62 V. At tt a pass followed, because ready fell once more after the dip,
-       until the supply-good mend of R-7 removed that second fall.
+       searched code. CI run of commit 5af37f1: at every corner the stored code came back
+       with done high, no search and no pass, 0.009 to 0.079 us after vdd was back at
+       1.62 V. Before the supply-good mend of R-7 a pass followed at tt, because ready fell
+       once more after the dip (CI run of commit cfaef80).
 
 Mended comparator and replica switch
 ------------------------------------

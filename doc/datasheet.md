@@ -176,7 +176,7 @@ The host must therefore raise talarm before the die has cooled by 25 C since the
 
 Every figure above comes from the dip and por benches in the CI run of commit c726a6e (extracted trim_dac and replica, schematic bias_ref). Over 30 mismatch samples at tt the rising trip lies between 1.033 and 1.073 V and the falling one between 0.971 and 1.002 V, with 60 to 71 mV of hysteresis. The detector draws about 3 uA. The dip bench runs one transient at each corner: a power-up, a dip to 1.30 V with the clock running, the same with the clock stopped, a slow dip to 0.80 V, and a dip whose bottom lies 20 mV above the trip sampled in the slow dip. Every dip falls in 1 us, stays 1 us and rises in 1 us. The trip sampled on the slow dip's 0.25 V/us fall reads 37 to 54 mV below the static trip of the por bench, so the last dip reached the static trip at every corner and ended in a reset and a clean search, never in another code.
 
-A restore follows load's level, not its edge. The dip bench's last case holds load high through a slow dip to 0.80 V, with code_in 4 LSB above the corner's searched code (26.5, 50.5 and 12.5). At every corner the power-on reset clears the logic and the logic restores code_in again as soon as ready rises, with done high and no search: done rose 0.009 us (tt), 0.079 us (ss_cold) and 0.033 us (ff_hot) after vdd was back at 1.62 V, and no pass followed (dip bench, CI run of commit c726a6e). A host that leaves load high through a deep dip therefore gets its stored code back whatever the die temperature is now, which is why load must be a pulse.
+A restore follows load's level, not its edge. The dip bench's last case holds load high through a slow dip to 0.80 V, with code_in 4 LSB above the corner's searched code (27.5, 50.5 and 12.5). At every corner the power-on reset clears the logic and the logic restores code_in again as soon as ready rises, with done high and no search: done rose 0.009 us (tt), 0.079 us (ss_cold) and 0.033 us (ff_hot) after vdd was back at 1.62 V, and no pass followed (dip bench, CI run of commit c726a6e). A host that leaves load high through a deep dip therefore gets its stored code back whatever the die temperature is now, which is why load must be a pulse.
 
 ## Calibrated against uncalibrated IIP3
 

@@ -369,7 +369,7 @@ At 0.5 ns the sample-3 pass takes another route (14 steps in 10.38 us against 16
 
 **An altered source places no time point.** A PULSE or PWL source altered in a paused transient sets no breakpoint until another breakpoint is hit, so it cannot force a point at its new corner. The clock's own edges can, which is why the parked clock restarts on a period boundary.
 
-**ready falls again after a deep dip.** About 0.37 us after vdd is back above 1.62 V from 0.80 V, supply-good drops for about 35 ns at tt while reference-good is still rising, so ready falls once more (dip bench at tt, schematic bias_ref). It restarts the wait after ready, which is why the fresh search after that dip ends 4.46 us after vdd returns at tt against 4.03 to 4.08 us at ss_cold and ff_hot, and after a restore with load still high it starts a background pass. Qualifying supply-good with a settled reference-good in bias_ref would remove it. The supply-good detector that keeps ready high at 1.62 V (bias_ref notes) no longer drops: after the same dip at tt ready rises once, the restore runs with no pass, and the fresh search ends 3.96 us after vdd returns (dip bench with `signoff sim`, circuit of commit fa4cbeb, schematic bias_ref).
+**ready fell again after a deep dip.** About 0.37 us after vdd was back above 1.62 V from 0.80 V, supply-good dropped for about 35 ns at tt while reference-good was still rising, so ready fell once more (dip bench at tt, schematic bias_ref, before commit fa4cbeb). That restarted the wait after ready, which is why the fresh search after that dip ended 4.46 us after vdd returned at tt against 4.03 to 4.08 us at ss_cold and ff_hot, and after a restore with load still high it started a background pass. Qualifying supply-good with a settled reference-good in bias_ref was the fix in view. The supply-good detector that keeps ready high at 1.62 V (bias_ref notes) no longer drops: after the same dip at tt ready rises once, the restore runs with no pass, and the fresh search ends 3.96 us after vdd returns (dip bench with `signoff sim`, circuit of commit fa4cbeb, schematic bias_ref).
 
 **The replica switch at low codes.** With code 6.5 held, the turn-on moves the lanes 0.236% at ss_cold against 0.2%, and the switch gate reaches 90% 6.6 us (tt) and 7.1 us (ff_hot) after rep_en, and 6.5 us at ff_hot's own searched code 8.5, beyond the pass's 6 us wait. The ramp currents follow iin, which is 0.44 of its tt value at code 6.5. The switch and the wait are sized in the next piece of work; the circuit is unchanged here and the row is listed in signoff/pending.
 
